@@ -2,6 +2,7 @@ threshold before and after calibration
 .param imean=15u err_max=1.5u
 .include $ROOT/ip/rx_top.sp
 .include $ROOT/benches/sar.inc
+.include $ROOT/benches/loads.inc
 
 * supplies, with the photodiode bias on its own source
 vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ cpd rx_in pd 200f
 
 xtop rx_in tia_out rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd 0 rx_top
 xsar clk rst_n cmp b5 b4 b3 b2 b1 b0 done cal_sar_cosim
-xsamp rx_out samp vdd 0 rx_inv
+xsamp rx_out samp vdd 0 sampler
 
 * limit as a node for the control section
 vlimit limit 0 {err_max}
@@ -29,14 +30,14 @@ vmean mean 0 {imean}
 
 .control
 set num_threads=1
-save rx_out xtop.vref done b5 b4 b3 b2 b1 b0 limit mean vdd
+save rx_out xtop.xrx.vref done b5 b4 b3 b2 b1 b0 limit mean vdd
 tran 1n 4.15u
 
 * A ramp can miss the threshold. Each crossing has its own measure, which starts from a
 * value that no crossing can give and keeps it on a miss.
 let cross_pre = -1
 let cross_post = -1
-let margin = v(rx_out) - v(xtop.vref)
+let margin = v(rx_out) - v(xtop.xrx.vref)
 meas tran cross_pre when margin = 0 rise=1 from=400n to=1.4u
 meas tran cross_post when margin = 0 rise=1 from=3.12u to=4.12u
 

@@ -27,7 +27,8 @@ xdac out b5 b4 b3 b2 b1 b0 half vdda 0 cal_dac
 .nodeset v(xdac.xref.tail)=0.224 v(xdac.xref.nt)=0.765 v(xdac.nbias)=0.846 v(xdac.vcasc)=1.25 v(xdac.xn)=0.43
 
 vsense rx_in out 0
-xcore rx_in tia_out rx_out vref vdd 0 rx_core
+* core with its feedback straps
+xcore rx_in rx_in tia_out la_mid la_mid rx_out vref vdd 0 rx_core
 
 .control
 set num_threads=1

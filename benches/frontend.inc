@@ -21,7 +21,7 @@ vb1 b1 0 0
 vb0 b0 0 0
 vdone done 0 0
 
-xtop rx_in tia_out rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd 0 rx_top
 
 * sampler input as the load on rx_out
-xsamp rx_out samp vdd 0 rx_inv
+.include $ROOT/benches/loads.inc
+xsamp rx_out samp vdd 0 sampler

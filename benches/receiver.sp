@@ -2,6 +2,7 @@ receiver at 622 Mb/s with calibration
 .param imean=15u ipp=20u
 .include $ROOT/ip/rx_top.sp
 .include $ROOT/benches/sar.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/build/stim/prbs7.inc
 
 * supplies, with the photodiode bias on its own source so that supply power excludes it
@@ -23,11 +24,11 @@ xtop rx_in tia_out rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd 0 rx_top
 xsar clk rst_n cmp b5 b4 b3 b2 b1 b0 done cal_sar_cosim
 
 * sampler input as the load on rx_out
-xsamp rx_out samp vdd 0 rx_inv
+xsamp rx_out samp vdd 0 sampler
 
 .control
 set num_threads=1
-save rx_out xtop.vref done b5 b4 b3 b2 b1 b0 vdd vdd#branch
+save rx_out xtop.xrx.vref done b5 b4 b3 b2 b1 b0 vdd vdd#branch
 tran 100p 3.14u
 
 * supply power while receiving
@@ -38,6 +39,6 @@ echo "power_mw = $&power_mw"
 * record for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata rx.dat v(rx_out) v(xtop.vref) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+wrdata rx.dat v(rx_out) v(xtop.xrx.vref) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .endc
 .end

@@ -11,7 +11,7 @@ set trim_code = 0
 foreach bit 5 4 3 2 1 0
   alter vb$bit dc = $vh
   op
-  if v(rx_out) > v(xtop.vref)
+  if v(rx_out) > v(xtop.xrx.vref)
     let sum = $trim_code + 2^$bit
     set trim_code = "$&sum"
   else

@@ -35,8 +35,8 @@ x8 in out vdd vss rx_inv
 cw out vss 4f
 .ends
 
-.subckt la in out vdd vss
-x1 in n1 vdd vss la_in
-x2 n1 n2 n1 vdd vss la_fb
+.subckt la in mid fb out vdd vss
+x1 in mid vdd vss la_in
+x2 mid n2 fb vdd vss la_fb
 x3 n2 out vdd vss la_out
 .ends

@@ -1,7 +1,12 @@
 * receiver inverter finger
 .subckt rx_inv in out vdd vss
-* Every receiver inverter is made of this finger, so that their crossovers track. Inverter table,
-* P/N 2.5 at L 0.15: crossover 0.884 V and gain 11.3 at tt, 0.773 V and 3.3 uA/um at ss_cold, gain 8.75 at ff_cold.
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Every receiver inverter is made of this finger, so that their crossovers track. Each device is
+* drawn as two gate fingers around a shared drain, so each half carries half the drain junction.
+* The lvt pair keeps the finger in strong inversion at ss, 0 C and 1.62 V, where nfet_01v8 and
+* pfet_01v8 thresholds add up to nearly the whole supply.
+xn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xn2 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+* P at the lvt bin's shortest length
+xp1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+xp2 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 .ends

@@ -25,7 +25,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"reading {folder}/rx.dat", file=sys.stderr)
-    record = read_wrdata(os.path.join(folder, "rx.dat"), ["v(rx_out)", "v(xtop.vref)", "v(done)"] + BITS)
+    record = read_wrdata(os.path.join(folder, "rx.dat"), ["v(rx_out)", "v(xtop.xrx.vref)", "v(done)"] + BITS)
     t = record["time"]
 
     # Calibration time and code, only once done has risen
@@ -39,13 +39,13 @@ def main():
     # Scored bits at mid-eye, with one fixed polarity
     expected = prbs7(PREAMBLE + SCORED)[PREAMBLE:]
     first = DATA_START + PREAMBLE * UI
-    eye = mid_eye_errors(t, record["v(rx_out)"], record["v(xtop.vref)"], first, UI, expected, MAX_LATENCY)
+    eye = mid_eye_errors(t, record["v(rx_out)"], record["v(xtop.xrx.vref)"], first, UI, expected, MAX_LATENCY)
     print(f"bit_errors = {eye.errors}")
     print(f"eye_offset_ui = {eye.offset_ui:.3f}")
     print(f"latency_ui = {eye.latency_ui}")
 
     # Deterministic jitter of the scored crossings
-    print(f"dj_ui = {dj_pp(t, record['v(rx_out)'], record['v(xtop.vref)'], first, UI, SCORED):.4f}")
+    print(f"dj_ui = {dj_pp(t, record['v(rx_out)'], record['v(xtop.xrx.vref)'], first, UI, SCORED):.4f}")
 
 
 if __name__ == "__main__":
