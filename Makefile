@@ -3,13 +3,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nahrix.toml
+CORE_CONFIG := signoff/rx_core.toml
 
 SAR_SO := build/sar/nahrix_sar.so
 STIM := build/stim/prbs7.inc
+GDS := build/gds/rx_core.gds
 
-.PHONY: all tables typ layout yield datasheet test pytest signoff sar stim clean
+.PHONY: all tables typ layout gds crossings yield datasheet test pytest signoff sar stim clean
 
-all: sar stim
+all: sar stim gds
 
 # calibration logic as a Verilator library for d_cosim
 sar: $(SAR_SO)
@@ -24,13 +26,26 @@ stim: $(STIM)
 $(STIM): nahrix/prbs.py
 	$(PYTHON) -m nahrix.prbs --bits 381 --ui 1.6075e-9 --edge 100e-12 --t0 2.5e-6 --seed 0x7f --out $(STIM)
 
+# receiver core drawn by its script
+gds: $(GDS)
+$(GDS): layout/rx_core.py
+	$(PYTHON) layout/rx_core.py
+
 tables:
 	$(PYTHON) tools/tables.py
 
 typ: all
 	$(SIGNOFF) sim $(CONFIG) receiver --corner tt
 
-layout yield datasheet:
+layout: gds
+	$(PYTHON) layout/plot.py
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+# short benches at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+yield datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
@@ -39,10 +54,13 @@ pytest: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 test: all
 	$(PYTHON) -m pytest -v tests
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	status=0; \
+	echo "== signoff run $(CORE_CONFIG)"; $(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
+	echo "== signoff run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -1,5 +1,5 @@
 calibration DAC transfer into the TIA input
-.param imean=15u
+.param imean=15u offset_bound=3u
 
 * supplies and the photodiode at its mean current
 vdd vdd 0 {vdd}
@@ -22,11 +22,17 @@ xdac out b5 b4 b3 b2 b1 b0 half vdda 0 cal_dac
 
 * start Newton near the running reference
 * Without these every operating point falls back to gmin stepping, which takes ten times as long.
-.nodeset v(xdac.pbias)={vdd-1.09} v(xdac.xref.va)=0.87 v(xdac.xref.vb)=0.87 v(xdac.xref.ve2)=0.816
-.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-1.16}
-.nodeset v(xdac.xref.tail)=0.224 v(xdac.xref.nt)=0.765 v(xdac.nbias)=0.846 v(xdac.vcasc)=1.25 v(xdac.xn)=0.43
+.nodeset v(xdac.pbias)={vdd-1.1} v(xdac.xref.va)=0.87 v(xdac.xref.vb)=0.87 v(xdac.xref.ve2)=0.817
+.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-1.26}
+.nodeset v(xdac.xref.tail)=0.14 v(xdac.xref.nt)=0.95 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.3 v(xdac.xn)=0.45
+.nodeset v(xdac.nd)=0.77
 
 vsense rx_in out 0
+
+* balance targets as nodes for the control section, the mean less and plus four offset bounds
+vlow low 0 {imean - 4 * offset_bound}
+vhigh high 0 {imean + 4 * offset_bound}
+
 * core with its feedback straps
 xcore rx_in rx_in tia_out la_mid la_mid rx_out vref vdd 0 rx_core
 
@@ -45,6 +51,10 @@ if $same = 0
 end
 let level = v(vdd)
 set vh = "$&level"
+let target_low = v(low)
+let target_high = v(high)
+set low = "$&target_low"
+set high = "$&target_high"
 
 setplot const
 let ioff = vector(64)
@@ -120,8 +130,8 @@ if $failed = 0
 
   * interpolate the balance codes; outside the range, extend the line of the mean step
   let targets = vector(2)
-  let targets[0] = 5e-6
-  let targets[1] = 25e-6
+  let targets[0] = $low
+  let targets[1] = $high
   let balance = vector(2)
   let n = 0
   while n < 2
@@ -142,10 +152,10 @@ if $failed = 0
     let balance[n] = bal
     let n = n + 1
   end
-  let code_5u = balance[0]
-  let code_25u = balance[1]
-  echo "code_5u = $&code_5u"
-  echo "code_25u = $&code_25u"
+  let code_low = balance[0]
+  let code_high = balance[1]
+  echo "code_low = $&code_low"
+  echo "code_high = $&code_high"
   echo "lsb_max_ua = $&lsb_max_ua"
   echo "step_ua = $&step_ua"
   echo "half_ua = $&half_ua"

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan of the receiver was reviewed before any design work by readers who had only the
-requirements and the plan. Each finding below comes with a concrete failing case, and the
-plan carries every fix. Two further cases came from a second reading of the plan (S1, S2).
-The last column names the test or run that covers the finding today and says plainly what
-is not run yet.
+requirements and the plan (R1 to R9). Two further cases came from a second reading of the
+plan (S1, S2), and four from the review of the revision after the first cut (R10 to R13).
+Each finding comes with a concrete failing case, and the plan carries every fix. The last
+column names the test or run that covers the finding today and says plainly what is not
+run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.toml in
+`bash .ci/run`; the README gives the figures of the landing commit's run.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +25,19 @@ is not run yet.
        ff_cold, and a nominal run never shows DNL.
      - A reference that does not follow the supply, a step of 0.48 uA at tt and 0.40 to
        0.62 uA at every corner, at least 12 um2 of gate a unit, a fixed sink of 4 units.
-     - The dac bench at every corner, the mismatch row at ff_cold (40 samples), code_5u and
-       code_25u printed at every corner. The crossings are run outside CI (see S1).
+     - The dac bench at every corner in CI (dac_step), the mismatch row at ff_cold
+       (40 samples), and the balance codes code_low and code_high at every corner. The dac
+       bench at the four crossings of `make crossings`, outside CI (the crossings document).
    * - R2
      - high
      - The gain from rx_in to rx_out is positive and near 60 kohm, so 3 to 4 fF between the
        two nets oscillates at tt.
      - A core laid out in a line from rx_in to rx_out, a grounded guard on rx_in, LA gain
        held near 30 to 36 dB.
-     - The schematic carries 0.2 fF from rx_in to rx_out, the layout limit, and the
-       stability bench prints chain_gm_db with the loop opened at rx_out. The layout and
-       its extracted capacitances are not built yet.
+     - rx_core is drawn in a line with a grounded guard around the TIA and LA1 row. The
+       coupling bench in CI reads the extracted capacitance from rx_out to rx_in and tia_fb
+       and to tia_out, and the chain loop's margin, at every corner (see R11). The planted
+       fault rx_out_beside_rx_in must fail coupling_input.
    * - R3
      - medium
      - With the cathode on rx_in an optical one reads low at rx_out, and an extractor that
@@ -48,10 +52,11 @@ is not run yet.
        step and zero.
      - A half-step sink switched on by done, the model copying the search exactly, a
        comparator budget at 2.24 sigma, a filter time constant of at most 20 ns at ss_hot.
-     - The half step is in cal_dac and driven by done in every transistor run. Over the 40
-       samples thr_err_ua has a mean of 0.187 uA at ss_cold, outside the 0.15 uA of this
-       finding, and 0.110 uA at ss_hot (see the design notes). The model and the logic
-       bench case for the half step are not built yet.
+     - The half step is in cal_dac and driven by done in every transistor run. The project
+       row threshold_error_mean holds the mean of thr_err_ua over the 40 calibration runs
+       within 0.15 uA at ss_cold, ss_cold_low_r and ss_hot in CI. The first cut's 0.187 uA
+       at ss_cold came from the chain's delay on the bench's ramp (see the design notes).
+       The model and the logic bench case for the half step are not built yet.
    * - R5
      - medium
      - The first edge after calibration starts from the threshold and reads 0.19 to
@@ -79,8 +84,9 @@ is not run yet.
      - medium
      - The CI time left out the 10 uA runs and the fault reruns.
      - Per-run budgets and faults aimed at short benches.
-     - Bench times from the signoff run are in the README. make test has not been timed on
-       two cores, and no fault is built yet.
+     - Bench times from the CI run and the time of `make test` on two cores
+       (`taskset -c 0,1`) are in the README. Two planted faults aim at the short dac and
+       coupling benches. The logic fault is not built yet.
    * - R9
      - low
      - A phase margin of 50 deg gives 18% overshoot, more than the jitter budget assumed.
@@ -105,3 +111,39 @@ is not run yet.
        15 uA plus and minus four sigma stays inside the codes.
      - The rows dac_range_low, dac_range_high and offset_sigma of the project
        configuration. offset_sigma reads 3.26 uA at ss_cold and stands in the pending list.
+   * - R10
+     - high
+     - The startup row takes the larger of the inverters' and the DAC reference's landing,
+       and the first cut's reference alone reached 1% in 120.9 ns at ss_hot.
+     - Budgets from either rail at every corner: the reference within 1% and the summed
+       sink current within 0.25 uA by 80 ns, with the DAC at up to 300 uA.
+     - The startup bench at all five corners in CI prints inverter_ns, reference_ns and
+       dac_ns apart, and settle_ns takes the largest. The noise bench reruns at tt and
+       ss_hot after the change.
+   * - R11
+     - medium
+     - On the extracted core the coupling from rx_out to rx_in lies inside rx_core, so a
+       probe at the rx_out port reads no loop at all and passes at any coupling.
+     - The command bench coupling on rx_core's netlist, with rows of at most 0.2 fF, at most
+       0.3 fF and at least 10 dB.
+     - The coupling bench at every corner in CI on the extraction, its parser tests in
+       pytest, and the crossing ff, 85 C, 1.62 V with high resistors in `make crossings`.
+       The clean layout extracts no capacitor between rx_out and the input nets, so the
+       margin stands at its 100 dB ceiling. The planted layout fault must fail
+       coupling_input.
+   * - R12
+     - medium
+     - The offset in current is about 1.4 times larger at ss_cold_low_r than at ss_cold, and
+       the 40 runs did not include that corner.
+     - offset_sigma and the threshold yield at ss_cold, ss_cold_low_r and ss_hot, with the
+       bound S of 2.5 uA, and the balance codes for 15 uA less and plus 4S within 1 to 62.
+     - offset_sigma, threshold_error and threshold_error_mean over the 40 calibration runs
+       at the three corners, and dac_range_low and dac_range_high at every corner, in CI.
+   * - R13
+     - low
+     - Once drawn, the wire estimates inside rx_core's sub-blocks leave, and no bench
+       carries the routes between blocks.
+     - Estimated wire loads in rx_top for the nets between blocks and inside cal_dac,
+       cal_comp and clk_buf, and the core bench loaded the same way.
+     - Every bench of signoff/nahrix.toml runs rx_top's estimates with the extracted core
+       in CI, and the core bench of signoff/rx_core.toml uses the same loads.

@@ -63,4 +63,25 @@ xsb2 out_b out reset_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xsb3 out_b reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsb4 out_b out vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* Wire loads
+* Met1 at about 0.1 fF/um, equal on both sides so that they add no offset
+* filter nodes to the input pair, 20 um
+cw_filt_p filt_p vss 2f
+cw_filt_n filt_n vss 2f
+* tail, 10 um
+cw_tail tail vss 1f
+* pair drains to the latch, 10 um
+cw_drain_p drain_p vss 1f
+cw_drain_n drain_n vss 1f
+* latch nodes to their reset switches and buffers, 15 um
+cw_latch_p latch_p vss 1.5f
+cw_latch_n latch_n vss 1.5f
+* buffer chains, 5 um and 10 um
+cw_set_b1 set_b1 vss 0.5f
+cw_reset_b1 reset_b1 vss 0.5f
+cw_set_n set_n vss 1f
+cw_reset_n reset_n vss 1f
+* hold latch feedback, 10 um
+cw_out_b out_b vss 1f
+
 .ends cal_comp

@@ -2,8 +2,11 @@
 
 * unit sink cell
 .subckt cal_dac_unit d g vss
-* 20 um2 of gate at about 0.25 V overdrive keeps a unit within 0.7% (1 sigma)
-xm d g vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 7.2 um2 of gate at the W/L of the first cut, so the overdrive and the compliance stay
+* A shorter unit lands faster, because the bias loop below cannot cross over much above gm/Cdg of
+* its sink, which scales with 1/L^2. Over 40 mismatch runs the largest step reaches 0.70 uA at
+* ff_cold and 0.74 uA at ss_cold_low_r, so the area must not shrink further.
+xm d g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends
 
 .subckt cal_dac_u2 d g vss
@@ -85,49 +88,88 @@ xrbase vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 * error amplifier, vb on the diode side so that a high vb raises pbias
 * The tail bias does not come from pbias: a tail that grows as pbias falls starves the loads and latches the loop.
 * long PMOS with its gate on vss; its current follows the supply and only sets the loop speed
-* W=2 doubles the slew current on pbias, so the reference lands within 1% in 70 to 120 ns
-xpt nt vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=4 gives about 6.6 uA of tail at ss_hot. W=6 landed the DAC current 20 ns later at ss_cold.
+xpt nt vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail diode and tail, equal size
-xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 8 um2 pair keeps va and vb light so that they follow the start-up; offset about 2 mV (1 sigma)
-* L=2 loads put the mirror pole at ld well above the loop crossover, which damps the ring from vdd
 xin1 ld vb tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 pbias va tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld1 ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld2 pbias ld vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=1 loads put the mirror pole at ld four times higher than L=2; with L=2 loads and this tail
+* the reference rings for over 700 ns at ff_cold
+xld1 ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xld2 pbias ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up: st pulls pbias down while va is below about 0.6 V, where the amplifier input is cut off
+* start-up: st pulls pbias down while vb is below about 0.6 V, where the amplifier input is cut off
+* vb falls faster than va when the nodes start at vdd, so the start-up engages about 4 ns sooner.
 * long pull-up of 1 to 2 uA
 xsu st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* short sensor, fully on at the lowest running va (0.75 V at ss_hot)
-xsv st va vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L=2 pulls pbias off vdd fast enough for the reference to land in time; st is low once va runs
-xsj pbias st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* short sensor, fully on at the lowest running vb (0.75 V at ss_hot)
+xsv st vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=1 L=1 pulls pbias off vdd in about 20 ns at ss_hot; st is low once vb runs
+xsj pbias st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slew aid: pulls pbias up while va sits far above its running level, as it does when pbias
+* starts low
+* Low threshold, so that it still helps at ss_cold, where pbias runs lowest. In operation it
+* leaks up to 8 nA (ss_cold_low_r), which lowers the reference by 0.3%.
+xpu vdd va pbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, met1 at about 0.1 fF/um
+* pbias along the mirror row, 60 um
+cw_pbias pbias vss 6f
+* amplifier and start-up nets, 10 um each
+cw_ld ld vss 1f
+cw_st st vss 1f
 .ends
 
 .subckt cal_dac out b5 b4 b3 b2 b1 b0 half vdd vss
 xref pbias vdd vss cal_dac_ref
 
-* bias diode of 64 units behind its own cascode, fed by four mirror units (30 uA at tt)
-* The diode current sets how fast the 15 pF of sink gates on nbias settle after power-up.
-xpn1 nbias pbias vdd cal_dac_pu
-xpn2 nbias pbias vdd cal_dac_pu
-xpn3 nbias pbias vdd cal_dac_pu
-xpn4 nbias pbias vdd cal_dac_pu
-* cascodes at the density of the bit cascodes
-xcn1 nbias vcasc xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn2 nbias vcasc xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xun1 xn nbias vss cal_dac_u32
-xun2 xn nbias vss cal_dac_u32
+* bias loop
+* A follower drives nbias from the drain of a 16-unit bias sink, so the sink carries one mirror
+* unit and the 3.6 pF of sink gate no longer hangs on a diode of long devices.
+xpn nd pbias vdd cal_dac_pu
+* cascode at the bit density
+xcn nd vcasc xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xun xn nbias vss cal_dac_u16
+* native pull-up: nd sits within 0.15 V of nbias, which leaves the PMOS mirror its headroom at 1.62 V
+xfn vdd nd nbias vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pull-down from vdd; it conducts well only while nd is far below nbias
+xfp vss nd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower load of 6.7 kohm, 127 uA at tt, puts the nbias pole near 50 MHz at ss_hot
+* A resistor, not a mirror: a short NMOS sink of about the same current raised the input noise at tt
+* from 96 to 119 nA. The resistor also helps to pull nbias down from vdd.
+xrq nbias vss vss sky130_fd_pr__res_high_po w=1.41 l=28
+* 390 fF on nd sets the loop crossover at 11 MHz with 60 deg at ss_hot, 24 MHz with 48 deg at ff_cold
+* The bias sink's drain charge follows its gate, which feeds nbias back into nd in phase. With less
+* capacitance that path wins and the loop rings; a series resistor for a zero makes it worse.
+xcz nd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * cascode bias
-* fifth of a mirror unit, the cascode bias needs little current
-xpc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long diode puts vcasc about 0.4 V above the cascode Vgs, so the sinks keep 0.4 V of drain
-xmc vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 200 fF holds vcasc while the cascode gates switch
-xcc vcasc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* a whole mirror unit, five times the first cut's, for a faster vcasc
+xpc vcasc pbias vdd cal_dac_pu
+* long diode puts vcasc about 0.4 V above the cascode Vgs, so the sinks keep 0.4 V of drain (0.43 V at ss_cold)
+xmc vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=10 ad=0.38 as=0.38 pd=3.18 ps=3.18
+* 100 fF holds vcasc while the cascode gates switch
+xcc vcasc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* wire loads, met1 at about 0.1 fF/um
+* nbias across the sink array, 150 um
+cw_nbias nbias vss 15f
+* vcasc to every cascode and switch, 100 um
+cw_vcasc vcasc vss 10f
+* bias loop drain node, 20 um
+cw_nd nd vss 2f
+* switch outputs to the cascode gates, 20 um each
+cw_gh gh vss 2f
+cw_g0 g0 vss 2f
+cw_g1 g1 vss 2f
+cw_g2 g2 vss 2f
+cw_g3 g3 vss 2f
+cw_g4 g4 vss 2f
+cw_g5 g5 vss 2f
 
 * fixed sink, 4 units, always on; cascode at the bit density
 xc4 out vcasc x4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -136,8 +178,8 @@ xu4 x4 nbias vss cal_dac_u4
 * half-unit sink, two units in series; cascode at the bit density
 xsh half gh vcasc vdd vss cal_dac_switch
 xch out gh xh vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.36 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xuh1 xh nbias xhm vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xuh2 xhm nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuh1 xh nbias xhm vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xuh2 xhm nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * binary sinks
 * Each cascode has about 4 squares a unit, so every bit sees nearly the same drain voltage, and

@@ -1,6 +1,5 @@
 * crossover replica
 .subckt replica out vdd vss
-* one LA3 finger with input tied to output, 60 uA at tt
+* one finger with its input tied to its output, 139 uA at tt from the lvt inverter table
 x1 out out vdd vss rx_inv
-cw out vss 2f
 .ends

@@ -10,7 +10,4 @@ xtia rx_in tia_out tia_fb vdd vss tia
 xla tia_out la_mid la_fb rx_out vdd vss la
 xrep vref vdd vss replica
 
-* input to output coupling at its layout limit
-* The chain's gain from rx_in to rx_out is positive, so this capacitance closes a positive loop.
-cc_io rx_in rx_out 0.2f
 .ends

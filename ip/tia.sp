@@ -1,7 +1,7 @@
 * transimpedance amplifier
 .subckt tia in out fb vdd vss
-* Ten fingers (20/50 um) draw 1 mA at tt at the table's 28.4 uA/um. The width sets gm against the
-* 220 fF input, 1.2 GHz at ss_cold where the table gives 3.3 uA/um.
+* Ten fingers (20 um of nfet) at the lvt inverter table's crossover point, P/N 2.5: 69.5 uA/um,
+* so 1.39 mA at tt and 0.49 mA at ss_cold (24.6 uA/um). The width sets gm against the 200 fF photodiode.
 x1 in out vdd vss rx_inv
 x2 in out vdd vss rx_inv
 x3 in out vdd vss rx_inv
@@ -13,12 +13,8 @@ x8 in out vdd vss rx_inv
 x9 in out vdd vss rx_inv
 x10 in out vdd vss rx_inv
 
-* Rf ends on its own pin so that the stability bench can open the loop, and rx_core ties fb to in.
-* 7 squares, about 2.4 kohm at tt. With the table's ff_cold gain of 8.75 and res at 0.84, Zt stays
-* at 65.9 dBohm there.
-xrf out fb vss sky130_fd_pr__res_high_po w=1 l=7
-
-* estimated wire loads
-cw_in in vss 4f
-cw_out out vss 3f
+* Rf ends on its own pin so that the stability bench can open the loop; rx_top straps fb to in.
+* 10 squares in the kit's 1.41 um width, about 3.2 kohm at tt. The ac bench reads 70.0 dBohm at
+* tt and 68.5 at ss_cold_low_r and ff_cold, where the resistor is lowest.
+xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=14
 .ends

@@ -23,6 +23,8 @@ def figures(log):
 def test_forced_code_reports_a_miss():
     library = ROOT / "build" / "sar" / "nahrix_sar.so"
     assert library.is_file(), f"{library} is missing; run make sar"
+    layout = ROOT / "build" / "gds" / "rx_core.gds"
+    assert layout.is_file(), f"{layout} is missing; run make gds"
 
     # Copy the project and plant the bug in the copy
     print(f"copying the project to {COPY}")
@@ -31,6 +33,8 @@ def test_forced_code_reports_a_miss():
         shutil.copytree(ROOT / folder, COPY / folder)
     (COPY / "build" / "sar").mkdir(parents=True)
     shutil.copy2(library, COPY / "build" / "sar")
+    (COPY / "build" / "gds").mkdir(parents=True)
+    shutil.copy2(layout, COPY / "build" / "gds")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=COPY, check=True)
 
     # Run the patched bench once at typical

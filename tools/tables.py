@@ -20,14 +20,22 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 CORNERS = {
     "tt": {"fet": "tt", "res": "nom", "cap": "nom", "rescap": "res_typical__cap_typical", "vdd": 1.8, "temp": 27},
     "ss_cold": {"fet": "ss", "res": "high", "cap": "high", "rescap": "res_high__cap_high", "vdd": 1.62, "temp": 0},
+    "ss_cold_low_r": {"fet": "ss", "res": "low", "cap": "low", "rescap": "res_low__cap_low", "vdd": 1.62, "temp": 0},
     "ss_hot": {"fet": "ss", "res": "high", "cap": "high", "rescap": "res_high__cap_high", "vdd": 1.62, "temp": 85},
     "ff_cold": {"fet": "ff", "res": "low", "cap": "low", "rescap": "res_low__cap_low", "vdd": 1.98, "temp": 0},
 }
 
-LENGTHS = (0.15, 0.25, 0.5)
 RATIOS = (1.5, 2.0, 2.5, 3.0)
 WIDTH = 1.0
-INVERTER_LENGTH = 0.15
+
+# Device flavours: model suffix, swept lengths and the inverter's lengths
+# pfet_01v8_lvt has no bin below L 0.35 um.
+FLAVOURS = {
+    "svt": {"suffix": "", "lengths": {"n": (0.15, 0.25, 0.5), "p": (0.15, 0.25, 0.5)},
+            "inverter": {"n": 0.15, "p": 0.15}},
+    "lvt": {"suffix": "_lvt", "lengths": {"n": (0.15, 0.25, 0.5), "p": (0.35, 0.5, 1.0)},
+            "inverter": {"n": 0.15, "p": 0.35}},
+}
 SWEEP_STEP = 0.01
 VTC_STEP = 0.0005
 FANOUT = 4
@@ -74,40 +82,48 @@ def tag(length):
     return f"{round(length * 100):d}"
 
 
-def device_name(kind, length):
-    return f"m.x{kind}{tag(length)}.msky130_fd_pr__{kind}fet_01v8"
+def model(kind, flavour):
+    return f"sky130_fd_pr__{kind}fet_01v8{FLAVOURS[flavour]['suffix']}"
+
+
+def device_name(kind, length, flavour):
+    return f"m.x{kind}{tag(length)}.m{model(kind, flavour)}"
 
 
 DEVICE_PARAMETERS = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo")
 
 
-def device_vectors(kind, length):
-    name = device_name(kind, length)
+def device_vectors(kind, length, flavour):
+    name = device_name(kind, length, flavour)
     return [f"@{name}[{parameter}]" for parameter in DEVICE_PARAMETERS]
 
 
-def build_deck(name):
+def build_deck(name, flavour):
     vdd = CORNERS[name]["vdd"]
-    lines = [f"nahrix tables {name}"]
+    lengths = FLAVOURS[flavour]["lengths"]
+    inverter = FLAVOURS[flavour]["inverter"]
+    lines = [f"nahrix tables {name} {flavour}"]
     lines += corner_header(name)
     lines.append("")
 
     # Place single devices with source and bulk grounded
     lines.append("* single devices")
-    for length in LENGTHS:
+    for length in lengths["n"]:
         t = tag(length)
-        lines.append(f"xn{t} dn{t} gn{t} 0 0 sky130_fd_pr__nfet_01v8 w={WIDTH} l={length} {junctions(WIDTH)}")
+        lines.append(f"xn{t} dn{t} gn{t} 0 0 {model('n', flavour)} w={WIDTH} l={length} {junctions(WIDTH)}")
         lines.append(f"vdn{t} dn{t} 0 {vdd / 2:.4f}")
         lines.append(f"vgn{t} gn{t} 0 dc {vdd / 2:.4f} ac 1")
-        lines.append(f"xp{t} dp{t} gp{t} 0 0 sky130_fd_pr__pfet_01v8 w={WIDTH} l={length} {junctions(WIDTH)}")
+    for length in lengths["p"]:
+        t = tag(length)
+        lines.append(f"xp{t} dp{t} gp{t} 0 0 {model('p', flavour)} w={WIDTH} l={length} {junctions(WIDTH)}")
         lines.append(f"vdp{t} dp{t} 0 {-vdd / 2:.4f}")
         lines.append(f"vgp{t} gp{t} 0 dc {-vdd / 2:.4f} ac 1")
     lines.append("")
 
     # Define the inverter
     lines.append(".subckt inverter in out supply wp=2")
-    lines.append(f"xn out in 0 0 sky130_fd_pr__nfet_01v8 w={WIDTH} l={INVERTER_LENGTH} {junctions(WIDTH)}")
-    lines.append(f"xp out in supply supply sky130_fd_pr__pfet_01v8 w={{wp}} l={INVERTER_LENGTH} "
+    lines.append(f"xn out in 0 0 {model('n', flavour)} w={WIDTH} l={inverter['n']} {junctions(WIDTH)}")
+    lines.append(f"xp out in supply supply {model('p', flavour)} w={{wp}} l={inverter['p']} "
                  "ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}")
     lines.append(".ends")
     lines.append("")
@@ -137,10 +153,9 @@ def build_deck(name):
 
     # Write the analyses
     saves = []
-    for length in LENGTHS:
-        t = tag(length)
-        saves += device_vectors("n", length) + device_vectors("p", length)
-        saves += [f"i(vgn{t})", f"i(vgp{t})"]
+    for kind in "np":
+        for length in lengths[kind]:
+            saves += device_vectors(kind, length, flavour) + [f"i(vg{kind}{tag(length)})"]
     saves += ["v(vin)"] + [f"v(vtc{index})" for index in range(len(RATIOS))]
     saves += [f"i(vsupply{index})" for index in range(len(RATIOS))]
     for index in range(len(RATIOS)):
@@ -153,13 +168,15 @@ def build_deck(name):
         lines.append("save " + " ".join(saves[start:start + 8]))
     lines.append("ac lin 1 1e6 1e6")
     lines.append("wrdata gate_ac.dat " + " ".join(
-        f"imag(i(vg{kind}{tag(length)}))" for kind in "np" for length in LENGTHS))
-    for length in LENGTHS:
+        f"imag(i(vg{kind}{tag(length)}))" for kind in "np" for length in lengths[kind]))
+    for length in lengths["n"]:
         t = tag(length)
         lines.append(f"dc vgn{t} 0 {vdd} {SWEEP_STEP}")
-        lines.append(f"wrdata n{t}.dat " + " ".join(device_vectors("n", length)))
+        lines.append(f"wrdata n{t}.dat " + " ".join(device_vectors("n", length, flavour)))
+    for length in lengths["p"]:
+        t = tag(length)
         lines.append(f"dc vgp{t} 0 {-vdd} {-SWEEP_STEP}")
-        lines.append(f"wrdata p{t}.dat " + " ".join(device_vectors("p", length)))
+        lines.append(f"wrdata p{t}.dat " + " ".join(device_vectors("p", length, flavour)))
     lines.append(f"dc vin 0 {vdd} {VTC_STEP}")
     lines.append("wrdata vtc.dat " + " ".join(
         [f"v(vtc{index})" for index in range(len(RATIOS))] + [f"i(vsupply{index})" for index in range(len(RATIOS))]))
@@ -193,13 +210,14 @@ def read_table(path, columns, minimum_rows=2):
     return result
 
 
-def simulate(name):
-    folder = WORK / name
+def simulate(name, flavour):
+    folder = WORK / f"{name}_{flavour}"
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
         stale.unlink()
     deck = folder / "tables.sp"
-    deck.write_text(build_deck(name))
+    deck.write_text(build_deck(name, flavour))
+    name = f"{name} {flavour}"
     print(f"{name}: ngspice started", flush=True)
     start = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
@@ -217,12 +235,13 @@ def simulate(name):
     return folder
 
 
-def device_table(folder, kind, vdd):
+def device_table(folder, kind, vdd, flavour):
     rows = []
+    lengths = FLAVOURS[flavour]["lengths"]
     gate = read_table(folder / "gate_ac.dat",
-                      [f"imag(i(vg{kind}{tag(length)}))" for length in LENGTHS], minimum_rows=1)
-    for length in LENGTHS:
-        vectors = device_vectors(kind, length)
+                      [f"imag(i(vg{k}{tag(length)}))" for k in "np" for length in lengths[k]], minimum_rows=1)
+    for length in lengths[kind]:
+        vectors = device_vectors(kind, length, flavour)
         data = read_table(folder / f"{kind}{tag(length)}.dat", vectors)
         vgs = np.abs(data["scale"])
         current = np.abs(data[vectors[0]])
@@ -327,57 +346,59 @@ def summary_lines(results):
     lines = ["Nahrix device and inverter tables (generated by tools/tables.py)", ""]
     lines.append(f"Devices: W {WIDTH} um, |Vds| = vdd/2, Cgg includes the overlap capacitances.")
     lines.append("")
-    lines.append(f"{'corner':8} {'device':6} {'L um':>5} {'gm/ID':>6} {'|Vgs| V':>8} {'ID uA':>8} "
+    lines.append(f"{'corner':14} {'device':10} {'L um':>5} {'gm/ID':>6} {'|Vgs| V':>8} {'ID uA':>8} "
                  f"{'gm/gds':>7} {'fT GHz':>7}")
-    for name, (nfet, pfet, _) in results.items():
-        for kind, table in (("nfet", nfet), ("pfet", pfet)):
-            for length in LENGTHS:
+    for (name, flavour), (nfet, pfet, _) in results.items():
+        for kind, table in (("n", nfet), ("p", pfet)):
+            device = f"{kind}fet{FLAVOURS[flavour]['suffix']}"
+            for length in FLAVOURS[flavour]["lengths"][kind]:
                 for target in GMID_POINTS:
                     point = at_gm_id(table, length, target)
                     if point is None:
-                        lines.append(f"{name:8} {kind:6} {length:5.2f} {target:6.1f} {'out of range':>8}")
+                        lines.append(f"{name:14} {device:10} {length:5.2f} {target:6.1f} {'out of range':>8}")
                         continue
-                    lines.append(f"{name:8} {kind:6} {length:5.2f} {target:6.1f} {point['vgs']:8.3f} "
+                    lines.append(f"{name:14} {device:10} {length:5.2f} {target:6.1f} {point['vgs']:8.3f} "
                                  f"{point['id'] * 1e6:8.2f} {point['gain']:7.1f} {point['ft'] / 1e9:7.2f}")
     lines.append("")
-    lines.append(f"Inverters: L {INVERTER_LENGTH} um, nfet {WIDTH} um, gain and current at the crossover, "
+    lines.append(f"Inverters: nfet {WIDTH} um, gain and current at the crossover, "
                  "fan-out-of-4 delay as the mean of both edges.")
     lines.append("")
-    lines.append(f"{'corner':8} {'P/N':>4} {'Vm V':>7} {'gain':>6} {'I uA':>7} {'FO4 ps':>7}")
-    for name, (_, _, inverter) in results.items():
+    lines.append(f"{'corner':14} {'flavour':7} {'L n/p':>9} {'P/N':>4} {'Vm V':>7} {'gain':>6} {'I uA':>7} "
+                 f"{'FO4 ps':>7}")
+    for (name, flavour), (_, _, inverter) in results.items():
+        lengths = FLAVOURS[flavour]["inverter"]
         for row in inverter:
-            lines.append(f"{name:8} {row[0]:4.1f} {row[2]:7.4f} {row[3]:6.2f} {row[4] * 1e6:7.1f} "
-                         f"{row[7] * 1e12:7.1f}")
+            lines.append(f"{name:14} {flavour:7} {lengths['n']:4.2f}/{lengths['p']:4.2f} {row[0]:4.1f} "
+                         f"{row[2]:7.4f} {row[3]:6.2f} {row[4] * 1e6:7.1f} {row[7] * 1e12:7.1f}")
     lines.append("")
-    if "ff_cold" in results:
-        gains = ", ".join(f"{row[0]:.1f}: {row[3]:.2f}" for row in results["ff_cold"][2])
-        lines.append(f"Inverter gain at ff_cold by P/N ratio: {gains}")
     return lines
 
 
-def process(name):
-    folder = simulate(name)
+def process(name, flavour):
+    folder = simulate(name, flavour)
     vdd = CORNERS[name]["vdd"]
-    nfet = device_table(folder, "n", vdd)
-    pfet = device_table(folder, "p", vdd)
+    nfet = device_table(folder, "n", vdd, flavour)
+    pfet = device_table(folder, "p", vdd, flavour)
     inverter = inverter_table(folder, vdd)
-    write_csv(OUT / f"{name}_nfet.csv", DEVICE_HEADER, nfet, DEVICE_FORMATS, name)
-    write_csv(OUT / f"{name}_pfet.csv", DEVICE_HEADER, pfet, DEVICE_FORMATS, name)
-    write_csv(OUT / f"{name}_inverter.csv", INVERTER_HEADER, inverter, INVERTER_FORMATS, name)
-    print(f"{name}: wrote {name}_nfet.csv, {name}_pfet.csv, {name}_inverter.csv", flush=True)
+    stem = f"{name}_{flavour}"
+    write_csv(OUT / f"{stem}_nfet.csv", DEVICE_HEADER, nfet, DEVICE_FORMATS, name)
+    write_csv(OUT / f"{stem}_pfet.csv", DEVICE_HEADER, pfet, DEVICE_FORMATS, name)
+    write_csv(OUT / f"{stem}_inverter.csv", INVERTER_HEADER, inverter, INVERTER_FORMATS, name)
+    print(f"{name} {flavour}: wrote {stem}_nfet.csv, {stem}_pfet.csv, {stem}_inverter.csv", flush=True)
     return nfet, pfet, inverter
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    print(f"tables: {len(CORNERS)} corners, 2 ngspice runs at a time", flush=True)
+    jobs = [(name, flavour) for name in CORNERS for flavour in FLAVOURS]
+    print(f"tables: {len(CORNERS)} corners, {len(FLAVOURS)} device flavours, 2 ngspice runs at a time", flush=True)
     results = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(process, name) for name in CORNERS}
+        futures = {job: pool.submit(process, *job) for job in jobs}
         try:
-            for name, future in futures.items():
-                results[name] = future.result()
+            for job, future in futures.items():
+                results[job] = future.result()
         except (TableError, subprocess.TimeoutExpired, OSError) as error:
             for future in futures.values():
                 future.cancel()

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Corner crossings runner"""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = Path("signoff/crossings.toml")
+OUT = Path("build/crossings")
+DOCUMENT = Path("doc/crossings.md")
+BENCHES = ("ac", "stability", "startup", "dac", "noise", "coupling", "calibration")
+DEFAULT_JOBS = 3
+TIMEOUT_S = 1800
+ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+CELL_TITLE = re.compile(r"^\* ([A-Za-z_]\w*)(?:, (.+))?$")
+
+
+def load_config(path):
+    """Return the corners of one file and the rows of it and everything it includes."""
+    data = tomllib.loads((ROOT / path).read_text())
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    includes = data.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        rows.update(load_config(Path(included))[1])
+    return data.get("corner", []), rows
+
+
+def describe(corner):
+    resistors = corner.get("res", "typical")
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {resistors} resistors and capacitors"
+
+
+def netlist_sources(folder):
+    """Return {cell: 'schematic' or how it was extracted} from the cells that signoff wrote for a run."""
+    sources = {}
+    for path in sorted((ROOT / folder).glob("spec/*/*/cells.spice")):
+        lines = path.read_text().splitlines()
+        for line, following in zip(lines, lines[1:]):
+            match = CELL_TITLE.match(line.strip())
+            if match and following.lower().startswith(".subckt"):
+                sources[match.group(1)] = match.group(2) or "schematic"
+    return sources
+
+
+def run(corner, bench):
+    out = OUT / f"{corner}_{bench}"
+    log = OUT / f"{corner}_{bench}.log"
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out)]
+    print(f"crossings: {corner} {bench} started", flush=True)
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
+        text, status = result.stdout + result.stderr, result.returncode
+    except subprocess.TimeoutExpired as error:
+        parts = [part.decode(errors="replace") if isinstance(part, bytes) else part or ""
+                 for part in (error.stdout, error.stderr)]
+        text, status = "".join(parts) + f"\ntimed out after {TIMEOUT_S} s", None
+    (ROOT / log).write_text(" ".join(command) + "\n" + text)
+    outcome = parse(corner, bench, text, status)
+    outcome["log"] = log
+    outcome["sources"] = netlist_sources(out)
+    print(f"crossings: {corner} {bench} finished in {time.monotonic() - start:.0f} s, "
+          f"{len(outcome['figures'])} figures, {len(outcome['rows'])} rows"
+          + (f", failed ({outcome['failure']})" if outcome["failure"] else ""), flush=True)
+    return outcome
+
+
+def parse(corner, bench, text, status):
+    figures, rows, failure = {}, [], ""
+    head = f"{bench} {corner}: "
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(head):
+            for item in line[len(head):].split(", "):
+                name, equals, value = item.partition("=")
+                if equals and re.fullmatch(r"\w+", name):
+                    figures[name] = value
+                else:
+                    failure = line[len(head):]
+                    break
+        elif match := ROW.match(line):
+            rows.append({"name": match.group(1), "status": match.group(2), "detail": match.group(3)})
+
+    # Count a run with no figure as failed, whatever signoff's exit status says about the rows
+    last = next((line.strip() for line in reversed(text.splitlines()) if line.strip()), "no output")
+    if status is None:
+        failure = f"timed out after {TIMEOUT_S} s"
+    elif not figures and not failure:
+        failure = f"no figure printed (exit status {status}, last line: {last})"
+    elif status not in (0, 1) and not failure:
+        failure = f"exit status {status} (last line: {last})"
+    return {"corner": corner, "bench": bench, "figures": figures, "rows": rows, "failure": failure}
+
+
+def verdicts(outcome, specifications):
+    """Return {figure: [verdict text]} for the rows that a run judged."""
+    found = {}
+    for row in outcome["rows"]:
+        figure = specifications.get(row["name"], {}).get("figure", "")
+        bench, _, name = figure.partition(".")
+        key = name if bench == outcome["bench"] else ""
+        limit = re.search(r"\((at (?:least|most) [^)]*)\)", row["detail"])
+        text = f"{row['name']}: {row['status']}" + (f" ({limit.group(1)})" if limit else "")
+        found.setdefault(key, []).append(text)
+    return found
+
+
+def cell(text, length=240):
+    text = re.sub(r"\s+", " ", text).replace("|", "\\|")
+    return text if len(text) <= length else text[:length - 3] + "..."
+
+
+def write_document(corners, outcomes, specifications, jobs):
+    sources = {}
+    for outcome in outcomes:
+        for name, source in outcome.get("sources", {}).items():
+            sources.setdefault(name, set()).add(source)
+    failures = [outcome for outcome in outcomes if outcome["failure"]]
+    missed = sum(1 for outcome in outcomes for row in outcome["rows"] if not row["status"].startswith("met"))
+    lines = [
+        "# Corner crossings",
+        "",
+        "This page is written by tools/crossings.py, and is replaced at each of its runs.",
+        "",
+        "The five corners of the specification pair slow transistors with high or low resistors and fast "
+        "transistors with low resistors. Before the corners count as closed, the short benches of every block "
+        "are run once at the four crossings below, which pair the other extremes. Each bench runs through "
+        "`signoff sim` on signoff/crossings.toml, which adds these corners to the project's configuration "
+        "and repeats no limit. The calibration bench runs one nominal sample, so that the comparator and the "
+        "logic are covered, and rows that need mismatch samples are left out of every run.",
+        "",
+        "| crossing | process | supply (V) | temperature (C) | resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                     f"{corner.get('res', 'typical')} |")
+    lines += [
+        "",
+        f"The last run made {len(outcomes)} bench runs, {jobs} at a time. Of these, {len(failures)} failed to run, "
+        f"and {missed} row verdicts were other than met. The runs simulated these netlists:",
+        "",
+        "| cell | netlist |",
+        "|---|---|",
+    ]
+    lines += [f"| {name} | {', '.join(sorted(found))} |" for name, found in sorted(sources.items())]
+    lines += [
+        "",
+        "You can repeat the run from the project's root with `python3 tools/crossings.py`. "
+        "Each run's folder is build/crossings/CROSSING_BENCH, with signoff's output beside it in "
+        "build/crossings/CROSSING_BENCH.log. A bench that fails to run is listed as a failure.",
+    ]
+
+    for corner in corners:
+        lines += ["", f"## {corner['name']}", "", f"Conditions: {describe(corner)}.", "",
+                  "| bench | figure | value | row verdict |", "|---|---|---|---|"]
+        for outcome in (item for item in outcomes if item["corner"] == corner["name"]):
+            found = verdicts(outcome, specifications)
+            if outcome["failure"]:
+                lines.append(f"| {outcome['bench']} | none | none | failed to run: {cell(outcome['failure'])} |")
+            for name, value in outcome["figures"].items():
+                verdict = ", ".join(found.get(name, [])) or "no row"
+                lines.append(f"| {outcome['bench']} | {name} | {value} | {cell(verdict)} |")
+            for verdict in found.get("", []):
+                lines.append(f"| {outcome['bench']} | none | none | {cell(verdict)} |")
+    (ROOT / DOCUMENT).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the short benches at the corner crossings.")
+    parser.add_argument("--jobs", type=int, default=DEFAULT_JOBS, help="runs at once (at most 3)")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="benches, with commas between them")
+    arguments = parser.parse_args()
+    jobs = max(1, min(arguments.jobs, DEFAULT_JOBS))
+    benches = [name for name in arguments.benches.split(",") if name]
+
+    # Read the crossings and the rows they judge
+    corners, specifications = load_config(CONFIG)
+    if not corners:
+        print(f"crossings: {CONFIG} defines no corner", file=sys.stderr)
+        return 2
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    print(f"crossings: {len(corners)} crossings, {len(benches)} benches, {jobs} at a time", flush=True)
+
+    # Run the longest bench first so that the pool drains evenly
+    order = sorted(benches, key=lambda name: name != "calibration")
+    tasks = [(corner["name"], bench) for bench in order for corner in corners]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda task: run(*task), tasks))
+    position = {(corner["name"], bench): index for index, (corner, bench) in
+                enumerate((corner, bench) for corner in corners for bench in benches)}
+    results.sort(key=lambda outcome: position[(outcome["corner"], outcome["bench"])])
+
+    write_document(corners, results, specifications, jobs)
+    failures = sum(1 for outcome in results if outcome["failure"])
+    missed = sum(1 for outcome in results for row in outcome["rows"] if not row["status"].startswith("met"))
+    print(f"crossings: {DOCUMENT} written, {failures} benches failed to run, {missed} rows not met", flush=True)
+    return 1 if failures or missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

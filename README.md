@@ -1,7 +1,8 @@
 # Nahrix
 
 Nahrix is a self-calibrating receiver front end for a 622 Mb/s short-reach fiber link in
-SKY130 (sky130A, nfet_01v8 and pfet_01v8, 1.62 to 1.98 V, 0 to 85 C). A resistive-feedback
+SKY130 (sky130A, 1.62 to 1.98 V, 0 to 85 C). The receiver fingers use nfet_01v8_lvt and
+pfet_01v8_lvt, and the calibration blocks nfet_01v8 and pfet_01v8. A resistive-feedback
 inverter TIA converts the photocurrent and an inverter limiting amplifier brings it to
 logic swing. At power-up, with the laser on and unmodulated at its mean power, a
 successive-approximation search sets a 6-bit current DAC at the TIA input so that the
@@ -54,20 +55,33 @@ with their figures, and the design notes give the attempts behind them.
 | offset_sigma (project): sigma of pre_cal_error, uA | at most 2.5 | | 3.26 | 1.99 | | missed at ss_cold, pending |
 | model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built, pending |
 
+## Layout
+
+rx_core is drawn by layout/rx_core.py in two rows, 39.6 um by 12.3 um. The input row
+interleaves the ten TIA fingers with the two LA1 fingers inside a grounded guard ring, with
+Rf as a straight bar beneath. The output row holds LA2, then LA3 with the replica in its
+middle, and Rf2 beneath. Each row ends in a dummy gate at each side. rx_out leaves at the far
+end, away from rx_in and tia_out. The extraction holds no capacitor from rx_out to rx_in,
+tia_fb or tia_out.
+
+![rx_core layout](doc/rx_core_layout.png)
+
 ## Daily use
 
 | command | does |
 |---|---|
-| `make tables` | sweeps nfet_01v8 and pfet_01v8 at the four corners and writes gm/ID, intrinsic gain, transit frequency and inverter tables into build/tables/ |
+| `make tables` | sweeps nfet_01v8, pfet_01v8 and the lvt pair of the receiver fingers at the five corners and writes gm/ID, intrinsic gain, transit frequency and inverter tables into build/tables/ |
 | `make typ` | runs the whole receiver at typical: reset, calibration with the light at its mean, then PRBS7 at 622 Mb/s |
-| `make test` | builds the logic and the stimulus, runs pytest, `signoff run signoff/nahrix.toml` and prints the pending list |
-| `make layout`, `make yield N=2000`, `make datasheet` | not built yet; each stands in signoff/pending and the command fails |
+| `make layout` | draws rx_core with layout/rx_core.py into build/gds/, redraws the layout plot and runs `signoff run signoff/rx_core.toml` (Magic and KLayout DRC, netgen LVS, extraction and the core bench) |
+| `make crossings` | runs the short benches at the four corner crossings, outside CI, and rewrites the crossings document |
+| `make test` | builds the logic, the stimulus and the GDS, runs pytest, `signoff run` on signoff/rx_core.toml and signoff/nahrix.toml, and prints the pending list |
+| `make yield N=2000`, `make datasheet` | not built yet; each stands in signoff/pending and the command fails |
 
 On a fresh Debian machine with the tools below on PATH, these two commands set it up and
 run the typical receiver, then the whole test:
 
 ```
-sudo apt-get install -y make patch && python3 -m pip install numpy pytest && make typ
+sudo apt-get install -y make patch && python3 -m pip install numpy pytest gdstk matplotlib && make typ
 make test
 ```
 
@@ -77,7 +91,8 @@ make test
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator, through `ngspice vlnggen` | the calibration logic inside ngspice |
-| Python 3 with numpy and pytest | tables, stimulus, extractors, tests |
+| Magic, netgen and KLayout | DRC, LVS and extraction of rx_core, run by signoff |
+| Python 3 with numpy, pytest, gdstk and matplotlib | tables, stimulus, extractors, tests, the layout script and its plot |
 | signoff | the sign-off command; only a run whose last line is SIGNOFF PASS is signed off |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). A `signoff run` that ends in SIGNOFF
@@ -91,10 +106,11 @@ OPEN has every failure on the pending list and is not a sign-off.
 | rtl/ | cal_sar.sv and the wrapper nahrix_sar.v for d_cosim |
 | benches/ | the ngspice decks of the signoff configuration and the receiver's post script |
 | nahrix/ | PRBS7 generator, record reader, code, eye and jitter extractors |
-| tools/ | the device table sweep |
-| tests/ | pytest cases; their inputs are in tests/cases/ |
-| signoff/ | nahrix.toml, the locked nahrix.limits.toml and the pending list |
-| doc/ | the design review table and the design notes |
+| layout/ | the gdstk script that draws rx_core and the script that plots it |
+| tools/ | the device table sweep, the coupling bench and the crossings runner |
+| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | nahrix.toml, rx_core.toml, crossings.toml, the locked limits and the pending list |
+| doc/ | the design review table, the design notes, the crossings and the layout plot |
 
 ## Run times
 

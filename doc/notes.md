@@ -1,9 +1,58 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. The
-figures are schematic figures from `signoff sim` runs of the bench named.
+Each entry is a failure met while the design was built, with its cause and the fix. The
+figures are schematic figures from `signoff sim` runs of the bench named, unless an entry
+says that it read the extraction. The entries of the revision after the first cut come
+first.
 
-## Receiver core
+## Revision: receiver core
+
+**Fingers starved at ss_cold.** At ss, 0 C and 1.62 V the thresholds of nfet_01v8 and
+pfet_01v8 add up to nearly the whole supply, so the first cut's fingers ran at about 3 uA
+per um of nfet and its ac bench read 204 MHz. The fingers now use nfet_01v8_lvt and
+pfet_01v8_lvt (P at its shortest length of 0.35 um), which the inverter table puts at
+24.6 uA/um at ss_cold and 69.5 uA/um at tt for P/N 2.5. Swapping the devices alone fixed the
+bandwidth but left too much gain and too little phase margin. The ac and stability benches
+were run at one corner per attempt, on the schematic with the estimated wire loads that the
+core then carried inside its sub-blocks:
+
+| attempt | bw_mhz ss_cold / ss_cold_low_r / tt | zt_dbohm tt / ss_cold_low_r | tia_pm_deg ss_cold / tt | la_pm_deg ss_cold / tt |
+|---|---|---|---|---|
+| lvt devices only, Rf 7 squares w 1, Rf2 6 squares w 1, LA1 of 3 | 1213 / 1153 / 1621 | | 54.6 / 56.0 | |
+| Rf 8.5 squares and Rf2 4 squares at the kit's 1.41 um width, LA1 of 3 | 1110 / 1048 / 1539 | 68.8 / 67.2 | 57.6 / 61.7 | at least 70 |
+| Rf 10 squares, LA1 of 3 | 1082 / 1038 / 1449 | 70.0 / 68.5 | 57.0 / 61.9 | |
+| Rf 10 squares, Rf2 6 squares, LA1 of 2 (the design) | 1087 / 1032 / 1465 | 70.0 / 68.5 | 60.2 / 64.5 | 66.8 / 62.9 |
+
+A longer Rf lowers the TIA's loop gain against the photodiode's pole and buys phase margin,
+and the smaller LA1 loads tia_out less. LA1 of two fingers also halves the LA's first gm,
+which brings the LA gain back to about 35 dB at tt and 32 dB at ss_cold_low_r, so the chain
+loop against rx_out to rx_in coupling keeps its margin. At ff_cold the design reads
+1736 MHz, 72.1 deg and 64.9 deg, and the receiver bench at tt draws 5.69 mW and receives
+without error.
+
+**Offset with the lvt fingers.** The lvt fingers raise the TIA's gm at the slow corners, so
+the same crossover mismatch gives less offset current. A 40-sample calibration run at
+ss_cold read an offset sigma (pre_err_ua) of 1.46 uA, against 3.26 uA in the first cut. A
+DC probe of the threshold current over 40 samples at ss_cold_low_r read 1.68 uA. The bound
+S of the project rows stays at 2.5 uA.
+
+**Mean threshold error after calibration.** The first cut read a mean thr_err_ua of
+0.187 uA at ss_cold. The calibration bench reads the threshold where a ramp of 45 uA/us
+crosses on rx_out, so the chain's delay from rx_in to rx_out shifts the reading by the ramp
+slope times the delay. Two nominal runs at ss_cold with the lvt core, one at 45 uA/us and
+one at 15 uA/us, read -0.130 and -0.169 uA, which gives a delay of 1.3 ns and a share of
+0.059 uA at the bench's slope. The first cut's chain, about five times slower at ss_cold,
+gives most of its 0.187 uA that way. With the lvt core the 40-sample run at ss_cold read a
+mean of 0.037 uA. The rest of the spread is the half step's quantisation, uniform over one
+step, whose sigma of 0.15 uA matches the 0.144 uA of a 0.5 uA step.
+
+**Ideal capacitors in the drawn core.** LVS refuses ideal elements, so the estimated wire
+loads inside tia, la and replica and the 0.2 fF from rx_in to rx_out in rx_core were
+removed when the core was drawn. The extraction carries the core's own wiring, and rx_top
+keeps the estimates for the nets between blocks.
+
+## First cut: receiver core
+
 
 **Bandwidth at ss_cold.** The ac bench reads 204.3 MHz at ss_cold against the 450 MHz
 limit in the CI run, while tt, ss_hot and ff_cold read 1575, 745 and 2267 MHz. The last LA stage is a
@@ -91,7 +140,7 @@ ss_hot. The calibration bench reads the threshold from a ramp of 45 uA/us, so ev
 delay from the photocurrent to rx_out adds 0.045 uA, and the chain is slowest at ss_cold.
 The bias has not been separated from the search itself yet.
 
-## Calibration DAC
+## First cut: calibration DAC
 
 **Vgs/R reference at the opposed crossings.** The first reference, a Vgs/R loop, met the
 step window at the four corners but not at the crossings: ss transistors with low resistors
@@ -123,7 +172,7 @@ which starts each point from the last, did not avoid it. Raising the iteration l
 let Newton land sample 9 in a false state with a step of 22.6 uA, so the limits stay at their
 defaults and the gmin-stepped result (0.609 uA) stands.
 
-## Comparator and logic
+## First cut: comparator and logic
 
 **Reset code 0 in co-simulation.** The synchronised active-low reset started at 0 in
 Verilator, so the falling rst_n made no edge and the code stayed 0. The synchroniser now
@@ -145,7 +194,7 @@ outputs in a file-scope table, read from its source and not tested, so two insta
 cal_sar_cosim in one deck would corrupt each other. Every deck has one. vlnggen also exits
 with 0 when Verilator fails, so the Makefile checks that the library exists.
 
-## Benches and extractors
+## First cut: benches and extractors
 
 **Control variables lost between analyses.** Every op in a .control loop opens a new plot,
 so vectors set before it vanished. The trim keeps its running values in variables.
