@@ -20,7 +20,7 @@ rclk clks clk 50
 vrst rst_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 1.6u 0 1.6001u {vdd})
 
 * light: 0 to 35 uA during reset, the mean for calibration, 0 to 45 uA after done
-* The first ramp waits until pre_start, because the DAC bias is still settling from power-up before that.
+* The first ramp starts at pre_start, well after the DAC bias has landed from power-up.
 iph pd rx_in pwl(0 0 {pre_start} 0 {pre_end} {pre_peak} 1.45u {imean} 3.1u {imean} 3.11u 0 {post_start} 0 {post_end} {post_peak})
 cpd rx_in pd 200f
 

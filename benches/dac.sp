@@ -1,5 +1,5 @@
 calibration DAC transfer into the TIA input
-.param imean=15u offset_bound=3u
+.param imean=15u offset_bound=2.5u
 
 * supplies and the photodiode at its mean current
 vdd vdd 0 {vdd}
@@ -22,7 +22,9 @@ xdac out b5 b4 b3 b2 b1 b0 half vdda 0 cal_dac
 
 * start Newton near the running reference
 * Without these every operating point falls back to gmin stepping, which takes ten times as long.
-.nodeset v(xdac.pbias)={vdd-1.1} v(xdac.xref.va)=0.87 v(xdac.xref.vb)=0.87 v(xdac.xref.ve2)=0.817
+* va and vb run from 0.75 V hot to 0.94 V cold. At their tt level of 0.87 V some mismatch draws at
+* 0 C still fell back, so they start at 0.9 V.
+.nodeset v(xdac.pbias)={vdd-1.1} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
 .nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-1.26}
 .nodeset v(xdac.xref.tail)=0.14 v(xdac.xref.nt)=0.95 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.3 v(xdac.xn)=0.45
 .nodeset v(xdac.nd)=0.77

@@ -7,7 +7,7 @@ plan (S1, S2), and four from the review of the revision after the first cut (R10
 Each finding comes with a concrete failing case, and the plan carries every fix. The last
 column names the test or run that covers the finding today and says plainly what is not
 run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.toml in
-`bash .ci/run`; the README gives the figures of the landing commit's run.
+`bash .ci/run`; the README gives the figures of the CI run that it names.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +106,11 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
      - medium
      - No row ties the DAC range to four sigma of the real offset, so a larger offset
        sticks at code 63 with every row met.
-     - Project rows: code_5u at least 0 and code_25u at most 63 at every corner, and the
-       sigma of pre_err_ua over the 40 samples at most 2.5 uA at both slow corners, so that
-       15 uA plus and minus four sigma stays inside the codes.
+     - Project rows on the balance codes at every corner and on the sigma of pre_err_ua over
+       the 40 samples, so that 15 uA plus and minus four sigma stays inside the codes. R12
+       later moved the codes one step inside the ends and added ss_cold_low_r.
      - The rows dac_range_low, dac_range_high and offset_sigma of the project
-       configuration. offset_sigma reads 3.26 uA at ss_cold and stands in the pending list.
+       configuration in CI (see R12).
    * - R10
      - high
      - The startup row takes the larger of the inverters' and the DAC reference's landing,

@@ -2,10 +2,10 @@
 
 * unit sink cell
 .subckt cal_dac_unit d g vss
-* 7.2 um2 of gate at the W/L of the first cut, so the overdrive and the compliance stay
+* 7.2 um2 of gate at W/L 0.05, which sets the overdrive and the compliance
 * A shorter unit lands faster, because the bias loop below cannot cross over much above gm/Cdg of
-* its sink, which scales with 1/L^2. Over 40 mismatch runs the largest step reaches 0.70 uA at
-* ff_cold and 0.74 uA at ss_cold_low_r, so the area must not shrink further.
+* its sink, which scales with 1/L^2. Over 40 mismatch runs the largest step reaches 0.68 uA at
+* ff_cold and 0.73 uA at ss_cold_low_r, so the area must not shrink further.
 xm d g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends
 
@@ -102,7 +102,7 @@ xld1 ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xld2 pbias ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up: st pulls pbias down while vb is below about 0.6 V, where the amplifier input is cut off
-* vb falls faster than va when the nodes start at vdd, so the start-up engages about 4 ns sooner.
+* vb falls faster than va when the nodes start at vdd, so the start-up engages sooner.
 * long pull-up of 1 to 2 uA
 xsu st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * short sensor, fully on at the lowest running vb (0.75 V at ss_hot)
@@ -115,6 +115,12 @@ xsj pbias st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * Low threshold, so that it still helps at ss_cold, where pbias runs lowest. In operation it
 * leaks up to 8 nA (ss_cold_low_r), which lowers the reference by 0.3%.
 xpu vdd va pbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* va hold-up
+* About 50 fF on va makes it fall no faster than vb, whose ve2 sits on eight pnps, when pbias
+* overshoots and the mirror shuts. Without it vb stays above va on the way down, the amplifier
+* holds pbias high and the start-up fires a second time (99.9 ns at ff, 0 C, 1.98 V, high resistors).
+xcva va vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads, met1 at about 0.1 fF/um
 * pbias along the mirror row, 60 um
@@ -137,7 +143,10 @@ xun xn nbias vss cal_dac_u16
 * native pull-up: nd sits within 0.15 V of nbias, which leaves the PMOS mirror its headroom at 1.62 V
 xfn vdd nd nbias vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * pull-down from vdd; it conducts well only while nd is far below nbias
-xfp vss nd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=16 brings nbias down with nd after a start from vdd. At W=4 nbias fell slowly, the bias sink
+* held nd near vss, and nd then recharged from one mirror unit for about 45 ns (ff, 0 C, 1.98 V,
+* high resistors).
+xfp vss nd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * follower load of 6.7 kohm, 127 uA at tt, puts the nbias pole near 50 MHz at ss_hot
 * A resistor, not a mirror: a short NMOS sink of about the same current raised the input noise at tt
 * from 96 to 119 nA. The resistor also helps to pull nbias down from vdd.
@@ -148,7 +157,7 @@ xrq nbias vss vss sky130_fd_pr__res_high_po w=1.41 l=28
 xcz nd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * cascode bias
-* a whole mirror unit, five times the first cut's, for a faster vcasc
+* a whole mirror unit, for a faster vcasc
 xpc vcasc pbias vdd cal_dac_pu
 * long diode puts vcasc about 0.4 V above the cascode Vgs, so the sinks keep 0.4 V of drain (0.43 V at ss_cold)
 xmc vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=10 ad=0.38 as=0.38 pd=3.18 ps=3.18

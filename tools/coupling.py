@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nahrix.wave import read_wrdata  # noqa: E402
 CELL = "rx_core"
 OUTPUT = "rx_out"
 INPUTS = ("rx_in", "tia_fb")
@@ -206,19 +209,11 @@ def build_deck(header, netlist, data, header_text, vdd, temp):
 
 
 def read_response(path):
-    if not path.is_file():
-        raise SimulationError(f"{path} was not written")
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SimulationError(f"{path}: {error}") from error
-    if len(names) != data.shape[1] or "zmag" not in names or data.shape[0] < 10:
-        raise SimulationError(f"{path}: columns {' '.join(names)}, data {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: non-finite values")
-    frequency, magnitude = data[:, 0], data[:, names.index("zmag")]
+    try:
+        data = read_wrdata(path, columns=("zmag",), minimum_rows=10)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    frequency, magnitude = data["time"], data["zmag"]
     if frequency[0] > START_HZ * 1.01 or frequency[-1] < STOP_HZ * 0.99 or np.any(np.diff(frequency) <= 0):
         raise SimulationError(f"{path}: frequencies {frequency[0]:g} to {frequency[-1]:g} Hz")
     return frequency, magnitude

@@ -74,16 +74,17 @@ def run(corner, bench):
 
 def parse(corner, bench, text, status):
     figures, rows, failure = {}, [], ""
-    head = f"{bench} {corner}: "
+    head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)$")
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith(head):
-            for item in line[len(head):].split(", "):
+        if match := head.match(line):
+            where = match.group(1).strip()
+            for item in match.group(2).split(", "):
                 name, equals, value = item.partition("=")
                 if equals and re.fullmatch(r"\w+", name):
-                    figures[name] = value
+                    figures[f"{name} ({where})" if where else name] = value
                 else:
-                    failure = line[len(head):]
+                    failure = match.group(2)
                     break
         elif match := ROW.match(line):
             rows.append({"name": match.group(1), "status": match.group(2), "detail": match.group(3)})
@@ -105,6 +106,9 @@ def verdicts(outcome, specifications):
     for row in outcome["rows"]:
         figure = specifications.get(row["name"], {}).get("figure", "")
         bench, _, name = figure.partition(".")
+        where = re.search(rf" at {re.escape(outcome['corner'])}((?: \S+=\S+)*)$", row["detail"])
+        if where and where.group(1).strip():
+            name = f"{name} ({where.group(1).strip()})"
         key = name if bench == outcome["bench"] else ""
         limit = re.search(r"\((at (?:least|most) [^)]*)\)", row["detail"])
         text = f"{row['name']}: {row['status']}" + (f" ({limit.group(1)})" if limit else "")
@@ -115,6 +119,16 @@ def verdicts(outcome, specifications):
 def cell(text, length=240):
     text = re.sub(r"\s+", " ", text).replace("|", "\\|")
     return text if len(text) <= length else text[:length - 3] + "..."
+
+
+def revision():
+    """Name the commit that the run simulated, and whether the tree differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        return "a tree outside git"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
 
 
 def write_document(corners, outcomes, specifications, jobs):
@@ -144,7 +158,8 @@ def write_document(corners, outcomes, specifications, jobs):
                      f"{corner.get('res', 'typical')} |")
     lines += [
         "",
-        f"The last run made {len(outcomes)} bench runs, {jobs} at a time. Of these, {len(failures)} failed to run, "
+        f"The last run, on {revision()} and {time.strftime('%Y-%m-%d')}, made {len(outcomes)} bench runs, "
+        f"{jobs} at a time. Of these, {len(failures)} failed to run, "
         f"and {missed} row verdicts were other than met. The runs simulated these netlists:",
         "",
         "| cell | netlist |",

@@ -27,33 +27,44 @@ ends, done switches on a half-step sink so that the residual error is centred.
 
 ## Results
 
-The table comes from `bash .ci/run` in a clean clone of commit 1bcf1d5 on 2026-12-25, whose
-`signoff run signoff/nahrix.toml` ended in SIGNOFF OPEN. Every figure is a schematic figure
-with estimated wire loads (kind models). Rows that are not met stand in signoff/pending
-with their figures, and the design notes give the attempts behind them.
+The table comes from `bash .ci/run` in a clean clone of commit 8d394d4 on 2026-12-25, whose
+`signoff run signoff/rx_core.toml` ended in SIGNOFF PASS and `signoff run
+signoff/nahrix.toml` in SIGNOFF OPEN, with only the rows of the model and the logic open.
+rx_core is simulated from its extraction (capacitance only) in every bench, and the DAC,
+comparator and clock buffer from their schematics with estimated wire loads, as are the
+nets between blocks in rx_top. The column "netlist" says which. Rows that are not met
+stand in signoff/pending, and the design notes give the attempts behind the figures.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| receive_typ, ber: bit errors of 254 scored bits, 20 uA pp | 0 | 0 | 0 | 0 | 0 | met |
-| jitter: dj_ui, UI pp | at most 0.2 | 0.0088 | 0.0533 | 0.0146 | 0.0012 | met |
-| cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | met |
-| power: mW while receiving | at most 20 | 2.61 | | | | met |
-| ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | met |
-| transimpedance: dBohm at 1 MHz | at least 64 | 67.44 | 67.43 | 68.67 | 65.92 | met |
-| bandwidth: -3 dB, MHz | at least 450 | 1575 | 204.3 | 745 | 2267 | missed at ss_cold, pending |
-| noise: input-referred to 450 MHz, nA rms | at most 200 | 95.2 | | 94.8 | | met |
-| tia_stability: phase margin, deg | at least 45 | 61.0 | 66.6 | 60.2 | 69.5 | met |
-| la_stability: phase margin, deg | at least 45 | 73.4 | 87.1 | 78.8 | 75.2 | met |
-| startup: settling from either rail, ns | at most 100 | 235.6 | 114.6 | 232.5 | 226.8 | missed, pending |
-| dac_step: largest step, uA | at most 0.75 | 0.492 | 0.450 | 0.447 | 0.552 | met |
-| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | 0.624 | met |
-| threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | | met |
-| threshold_error_ua (stretch): range over 40 samples, uA | | | -0.17 to 0.55 | -0.28 to 0.58 | | reported |
-| pre_cal_error (stretch): range over 40 samples, uA | | | -5.05 to 6.64 | -3.19 to 5.60 | | reported |
-| dac_range_low (project): balance code for 5 uA | at least 0 | 6.26 | 7.30 | 7.34 | 5.07 | met |
-| dac_range_high (project): balance code for 25 uA | at most 63 | 47.3 | 52.5 | 52.7 | 41.4 | met |
-| offset_sigma (project): sigma of pre_cal_error, uA | at most 2.5 | | 3.26 | 1.99 | | missed at ss_cold, pending |
-| model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built, pending |
+| row | limit | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| receive_typ, ber: bit errors of 254 scored bits, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted | met |
+| jitter: dj_ui, UI pp | at most 0.2 | 0.0025 | 0.0051 | 0.0179 | 0.0044 | 0.0035 | core extracted | met |
+| cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | core extracted | met |
+| power: mW while receiving | at most 20 | 5.93 | | | | | core extracted | met |
+| ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted | met |
+| transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted | met |
+| bandwidth: -3 dB, MHz | at least 450 | 1009 | 693.5 | 717.8 | 752.5 | 1183 | core extracted | met |
+| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1021 | 699.8 | 714.8 | 739.1 | 1191 | extracted | met |
+| noise: input-referred to 450 MHz, nA rms | at most 200 | 96.1 | | | 91.1 | | core extracted | met |
+| tia_stability: phase margin, deg | at least 45 | 79.9 | 71.5 | 69.5 | 74.1 | 85.2 | core extracted | met |
+| la_stability: phase margin, deg | at least 45 | 70.6 | 72.4 | 75.3 | 71.8 | 72.6 | core extracted | met |
+| startup: settling from either rail, ns | at most 100 | 56.8 | 65.4 | 60.6 | 65.8 | 59.7 | core extracted | met |
+| dac_step: largest step, uA | at most 0.75 | 0.494 | 0.454 | 0.599 | 0.448 | 0.557 | schematic | met |
+| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | | 0.699 | schematic | met |
+| threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | 1 | | core extracted | met |
+| coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| chain_margin (project): loop margin of that coupling, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted | met, at the ceiling that a zero capacitance prints |
+| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.71 | 2.31 | 1.57 | | core extracted | met |
+| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.015 | 0.010 | 0.019 | | core extracted | met |
+| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic | met |
+| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic | met |
+| threshold_error_ua (stretch): range over the 120 samples, uA | | | | | | | core extracted | -0.33 to 0.33 |
+| model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | | not built, pending |
+
+Both planted faults were caught in that run: dac_msb_cascode fails dac_step and
+rx_out_beside_rx_in fails coupling_input. The short benches at the four corner crossings
+are recorded in the crossings document, from a run of `make crossings` on the same design.
 
 ## Layout
 
@@ -114,19 +125,25 @@ OPEN has every failure on the pending list and is not a sign-off.
 
 ## Run times
 
-Each ngspice run uses one thread. The times below are wall times of the runs in that CI
-run, eight at a time on an 8-core machine. The whole `bash .ci/run` took 6 min 58 s (49 CPU
-minutes).
+Each ngspice run uses one thread. The times below are wall times of the runs in the CI run
+of commit 8d394d4, eight at a time on an 8-core machine, read from the times of each run's
+files. The whole `bash .ci/run` took 10 min 55 s, of which `signoff run
+signoff/nahrix.toml` took about 10 min and signoff/rx_core.toml (DRC, LVS, extraction and
+the core bench) under half a minute.
 
 | bench | runs | mean | longest | budget |
 |---|---|---|---|---|
-| receiver | 8 | 73 s | 83 s | 3.5 min |
-| calibration | 80 | 26 s | 32 s | 40 s |
-| dac | 44 | 5.6 s | 19.7 s | 10 s |
-| startup | 4 | 6.1 s | 6.4 s | 10 s |
-| stability | 4 | 3.1 s | 3.6 s | 10 s |
-| ac | 4 | 2.2 s | 2.7 s | 10 s |
-| noise | 2 | 2.1 s | 2.2 s | 10 s |
+| receiver | 10 | 80.5 s | 86.9 s | 3.5 min |
+| calibration | 120 | 30.1 s | 38.4 s | 40 s |
+| dac | 50 | 4.5 s | 17.2 s | 10 s |
+| startup | 5 | 6.1 s | 6.6 s | 10 s |
+| stability | 5 | 2.5 s | 3.0 s | 10 s |
+| ac | 5 | 2.0 s | 2.2 s | 10 s |
+| noise | 2 | 2.2 s | 2.5 s | 10 s |
+| coupling | 5 | 0.6 s | 0.7 s | 10 s |
 
-Five of the 40 dac mismatch samples fall back to gmin stepping and take about 20 s, over
-the budget. make test has not been timed on two cores.
+One of the 40 dac mismatch samples at ff_cold (sample 15) falls back to gmin stepping and
+takes 17.2 s, over the 10 s budget of a short deck.
+
+`make test` of the same commit, run in a clean clone under `taskset -c 0,1` so that signoff
+and ngspice had two cores, took 44 min 18 s, builds and pytest included.

@@ -52,12 +52,18 @@ Conditions: ff, 1.62 V, 85 C, low resistors and capacitors.
 | startup | reference_ns | 51.667 | no row |
 | startup | dac_ns | 56.477 | no row |
 | startup | settle_ns | 56.477 | startup: met on the schematic (at most 100) |
-| dac | code_low | 1.4004 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high | 44.624 | dac_range_high: met on the schematic (at most 62) |
+| dac | code_low | 5.0014 | no row |
+| dac | code_high | 41.023 | no row |
 | dac | lsb_max_ua | 0.55582 | dac_step: met on the schematic (at most 0.75) |
 | dac | step_ua | 0.55526 | no row |
 | dac | half_ua | 0.26333 | no row |
 | dac | idd_ua | 202.19 | no row |
+| dac | code_low (offset_bound=2.5u) | 5.0014 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 41.023 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.55582 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.55526 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.26333 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 202.19 | no row |
 | noise | trim_code | 23 | no row |
 | noise | in_rms_na | 103.19 | noise: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
@@ -100,12 +106,18 @@ Conditions: ff, 1.62 V, 85 C, high resistors and capacitors.
 | startup | reference_ns | 58.858 | no row |
 | startup | dac_ns | 66.269 | no row |
 | startup | settle_ns | 66.269 | startup: met on the schematic (at most 100) |
-| dac | code_low | 3.1705 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high | 60.578 | dac_range_high: met on the schematic (at most 62) |
+| dac | code_low | 7.9591 | no row |
+| dac | code_high | 55.796 | no row |
 | dac | lsb_max_ua | 0.4187 | dac_step: met on the schematic (at most 0.75) |
 | dac | step_ua | 0.4181 | no row |
 | dac | half_ua | 0.1966 | no row |
 | dac | idd_ua | 153.93 | no row |
+| dac | code_low (offset_bound=2.5u) | 7.9591 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 55.796 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.4187 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.4181 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.1966 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 153.93 | no row |
 | noise | trim_code | 31 | no row |
 | noise | in_rms_na | 93.627 | noise: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
@@ -148,12 +160,18 @@ Conditions: ff, 1.98 V, 0 C, high resistors and capacitors.
 | startup | reference_ns | 99.934 | no row |
 | startup | dac_ns | 90.883 | no row |
 | startup | settle_ns | 99.934 | startup: met on the schematic (at most 100) |
-| dac | code_low | 3.1549 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high | 60.451 | dac_range_high: met on the schematic (at most 62) |
+| dac | code_low | 7.935 | no row |
+| dac | code_high | 55.677 | no row |
 | dac | lsb_max_ua | 0.41988 | dac_step: met on the schematic (at most 0.75) |
 | dac | step_ua | 0.41893 | no row |
 | dac | half_ua | 0.20127 | no row |
 | dac | idd_ua | 181.92 | no row |
+| dac | code_low (offset_bound=2.5u) | 7.935 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 55.677 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.41988 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.41893 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.20127 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 181.92 | no row |
 | noise | trim_code | 31 | no row |
 | noise | in_rms_na | 94.483 | noise: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
@@ -196,12 +214,18 @@ Conditions: ss, 1.62 V, 85 C, low resistors and capacitors.
 | startup | reference_ns | 64.987 | no row |
 | startup | dac_ns | 60.872 | no row |
 | startup | settle_ns | 64.987 | startup: met on the schematic (at most 100) |
-| dac | code_low | 1.098 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high | 41.878 | dac_range_high: met on the schematic (at most 62) |
+| dac | code_low | 4.4978 | no row |
+| dac | code_high | 38.478 | no row |
 | dac | lsb_max_ua | 0.59315 | dac_step: met on the schematic (at most 0.75) |
 | dac | step_ua | 0.5885 | no row |
 | dac | half_ua | 0.28208 | no row |
 | dac | idd_ua | 212.29 | no row |
+| dac | code_low (offset_bound=2.5u) | 4.4978 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 38.478 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.59315 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.5885 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.28208 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 212.29 | no row |
 | noise | trim_code | 21 | no row |
 | noise | in_rms_na | 98.969 | noise: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |

@@ -34,7 +34,10 @@ without error.
 the same crossover mismatch gives less offset current. A 40-sample calibration run at
 ss_cold read an offset sigma (pre_err_ua) of 1.46 uA, against 3.26 uA in the first cut. A
 DC probe of the threshold current over 40 samples at ss_cold_low_r read 1.68 uA. The bound
-S of the project rows stays at 2.5 uA.
+S of the project rows stays at 2.5 uA. In the CI run of commit 8d394d4 the sigma of
+pre_err_ua read 1.71 uA at ss_cold, 1.57 uA at ss_hot and 2.31 uA at ss_cold_low_r, where
+the calibration run also carries the DAC's own mismatch at code 32, so that corner keeps
+only 0.19 uA to the bound.
 
 **Mean threshold error after calibration.** The first cut read a mean thr_err_ua of
 0.187 uA at ss_cold. The calibration bench reads the threshold where a ramp of 45 uA/us
@@ -50,6 +53,109 @@ step, whose sigma of 0.15 uA matches the 0.144 uA of a 0.5 uA step.
 loads inside tia, la and replica and the 0.2 fF from rx_in to rx_out in rx_core were
 removed when the core was drawn. The extraction carries the core's own wiring, and rx_top
 keeps the estimates for the nets between blocks.
+
+## Revision: calibration DAC
+
+**Bias that lands in time.** The first cut's 64-unit bias diode settled the 15 pF of sink
+gate on nbias with a time constant near 90 ns, and the startup bench read 169 to 263 ns. The
+diode was replaced by a loop: a 16-unit cascoded bias sink, fed by one mirror unit on nd,
+drives nbias through a native follower, and an lvt pull-down acts only while nbias comes
+down from vdd. Each unit shrank from W 1 L 20 to W 0.6 L 12 at the same W/L, so the
+overdrive and the compliance stay. The reference amplifier got a wider tail and shorter
+loads, its start-up senses vb, and an lvt device pulls pbias up while va is high. The
+startup bench run at the five corners read 56.8 to 65.8 ns, the DAC drew 157 to 233 uA,
+and the compliance at rx_in (output 1% down) read 0.35 to 0.41 V.
+
+**Second start-up kick at a crossing.** The first `make crossings` run of the new bias read
+a settle_ns of 99.9 ns at ff, 0 C, 1.98 V with high resistors, with the reference last. After
+the first start-up kick va and vb overshot to 1.5 to 1.85 V, and the amplifier pushed pbias
+past its running value. On the way down vb, held through R0 by the eight pnps, stayed above
+va, which has little capacitance, so the reference sank until the start-up fired a second
+time and rang to about 100 ns. A MIM capacitor of about 50 fF on va keeps va from falling
+faster than vb, and the second kick no longer happens. nbias then fell below its running
+level from vdd and nd recharged from one mirror unit for about 45 ns, so the pull-down on
+nbias was widened from W 4 to W 16. The startup bench at the five corners and the four
+crossings then read at most 73.4 ns, and the reference at most 62.8 ns. Rejected trials at
+that crossing: 100 or 200 fF on pbias (82 and 93 ns at ss, 85 C with low resistors), a
+longer start-up pull-down (112 ns), a weaker or stronger start-up pull-up (103 and 95 ns),
+100 fF on vb (it rang for over 750 ns), a pull-up from nbias to nd (88 ns) and a smaller
+capacitor on nd (96 ns).
+
+**Ringing of the nbias loop.** The first loop rang at 24 ns with 35 mV on nbias. The bias
+sink's drain charge follows its gate (about 25 fF a 12.8 um2 unit), which feeds nbias back
+into nd in phase. A series resistor for a zero made it worse. A plain MIM capacitor of
+390 fF on nd and the smaller units fixed it, with 48 deg of loop phase margin at ff_cold.
+
+**Cascode bias level.** Fed by a whole mirror unit, the first cut's 0.42 um diode put vcasc
+at 1.59 V and lost the compliance, and a 2.1 um diode put the bias sink at the edge of
+triode. The diode is W 1.3 L 10.
+
+**Follower load over budget.** A mirror load drew 275 to 345 uA at ss_cold_low_r, over the
+300 uA budget, and a short sink raised the noise to 119 nA. The load is a 6.7 kohm resistor.
+
+**Reference amplifier that rang.** A tail of W 6 was 20 ns slower at ss_cold, and a W 8
+pair or W 4 L 2 loads rang for over 700 ns at ff_cold. The tail is W 4 with W 2 L 1 loads. A
+start-up that preset pbias to a PMOS-diode level held it near 1.43 V for 20 ns longer, so
+it was dropped.
+
+**Noise after the change.** The nbias loop has far more bandwidth than the diode, so the
+noise bench read 96.1 nA at tt and 91.1 nA at ss_hot, against 75.5 and 79.2 nA in the
+first cut and the 200 nA limit.
+
+**Step margin at ss_cold_low_r.** The largest nominal step is at ss_cold_low_r
+(0.599 uA). A 40-sample dac run there read 0.565 to 0.741 uA against the 0.75 uA limit,
+thinner than at ff_cold (0.529 to 0.699 uA), where the specification's mismatch row runs.
+The worst sample has a 7.6 mV amplifier offset that raises the gain by 12%. Units of 9.8
+or 12.8 um2 or larger amplifier loads cost 80 to 124 ns of start-up or made the reference
+ring, so the units stay at 7.2 um2. After the start-up fix below, the same runs read 0.561
+to 0.725 uA at ss_cold_low_r and 0.529 to 0.683 uA at ff_cold.
+
+## Revision: layout and benches
+
+**Metal enclosure at the rail ends.** Magic and KLayout flagged met1.4 where the last mcon
+of each tap row sat at the end of the met1 rail. The rails now run 0.2 um past the rows.
+
+**Resistor heads.** Met1 stopped 0.04 um inside the li of the resistor heads, which left
+the outer mcon rows under the 0.06 um enclosure on two adjacent edges (met1.5). The head
+met1 runs the whole head.
+
+**Guard crossings.** The grounded ring around the input row and Rf is crossed by the vdd
+and vss rails and by la_mid, which leaves over the ring's tap on met2, because LA1 sits
+inside the ring with the TIA fingers that it is interdigitated with. No other signal crosses
+the ring, and none crosses an rx_in wire.
+
+**la_mid near the input.** The first extraction read 0.26 fF from la_mid to rx_out and
+0.74 fF from la_mid to rx_in, both positive loops. la_mid now leaves the ring on its own
+track above the p row, which brought them to 0.11 and 0.69 fF. By hand at ff_cold_high_r
+their loop peaks are 0.022 and 0.036, about 33 and 29 dB of margin. No row holds them.
+
+**Chain margin of the coupling bench.** The coupling bench reads |Z(f)| from the same
+netlist, so the loop is closed while it is measured, and near 10 dB it reads about 1 dB
+low, on the safe side. With 0.2 fF added by hand to the schematic, the margin read 8.81 dB
+at ff, 0 C, 1.98 V with high resistors, so the 0.2 fF limit alone does not hold the 10 dB
+there. The extracted core holds no capacitor from rx_out to rx_in, tia_fb or tia_out, and
+its response leaves 10 dB at 0.275 fF at that crossing.
+
+**Initial conditions on the extraction.** The startup bench sets LA2's output with .ic,
+and the flat extraction names it xla_n2, against xla.n2 in the schematic. ngspice stops on
+an initial condition for a node that does not exist, so the bench names the extracted net,
+and a run with `--schematic` fails until that line is changed.
+
+**Integration drift in the startup bench.** Trapezoidal steps of 0.5 ns left the DAC
+current 1 to 2% off its operating point for hundreds of ns, more than the 0.25 uA that the
+landing is read against. The bench uses Gear integration. A `reset` also clears the save
+list and every alter, so the saves and the code 32 come after each reset. The first cut's
+startup bench held code 0, because the front-end include ties every code source low.
+
+**Slow operating points in the dac bench.** With the first cut's node sets, every
+operating point fell back to gmin stepping, and 2 of 40 ff_cold samples landed in a state
+with the reference at 43% of its current (lsb_max_ua 0.23). New node sets fit the new
+reference, and 40 runs take 1 min 50 s. In the CI run of commit 8d394d4, sample 15 at
+ff_cold still fell back at every point and took 17.2 s. The node sets of va and vb moved to
+0.9 V and ve2 to 0.85 V, the cold running levels, and no run of the 40 at ff_cold or at
+ss_cold_low_r falls back since. The results move within ngspice's default tolerance: the
+largest shift, sample 31 at ff_cold, goes from 0.5806 to 0.5607 uA, and a run at reltol
+1e-6 reads 0.5608 uA from either node set.
 
 ## First cut: receiver core
 
