@@ -27,7 +27,7 @@ ends, done switches on a half-step sink so that the residual error is centred.
 
 ## Results
 
-The table comes from `bash .ci/run` in a clean clone of commit 8d394d4 on 2026-12-25, whose
+The table comes from `bash .ci/run` in a clean clone of commit 918d08b on 2026-12-25, whose
 `signoff run signoff/rx_core.toml` ended in SIGNOFF PASS and `signoff run
 signoff/nahrix.toml` in SIGNOFF OPEN, with only the rows of the model and the logic open.
 rx_core is simulated from its extraction (capacitance only) in every bench, and the DAC,
@@ -45,21 +45,21 @@ stand in signoff/pending, and the design notes give the attempts behind the figu
 | transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted | met |
 | bandwidth: -3 dB, MHz | at least 450 | 1009 | 693.5 | 717.8 | 752.5 | 1183 | core extracted | met |
 | core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1021 | 699.8 | 714.8 | 739.1 | 1191 | extracted | met |
-| noise: input-referred to 450 MHz, nA rms | at most 200 | 96.1 | | | 91.1 | | core extracted | met |
+| noise: input-referred to 450 MHz, nA rms | at most 200 | 94.3 | | | 90.4 | | core extracted | met |
 | tia_stability: phase margin, deg | at least 45 | 79.9 | 71.5 | 69.5 | 74.1 | 85.2 | core extracted | met |
 | la_stability: phase margin, deg | at least 45 | 70.6 | 72.4 | 75.3 | 71.8 | 72.6 | core extracted | met |
-| startup: settling from either rail, ns | at most 100 | 56.8 | 65.4 | 60.6 | 65.8 | 59.7 | core extracted | met |
+| startup: settling from either rail, ns | at most 100 | 50.2 | 61.1 | 59.1 | 66.4 | 57.3 | core extracted | met |
 | dac_step: largest step, uA | at most 0.75 | 0.494 | 0.454 | 0.599 | 0.448 | 0.557 | schematic | met |
-| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | | 0.699 | schematic | met |
+| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | | 0.683 | schematic | met |
 | threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | 1 | | core extracted | met |
 | coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | chain_margin (project): loop margin of that coupling, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted | met, at the ceiling that a zero capacitance prints |
-| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.71 | 2.31 | 1.57 | | core extracted | met |
-| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.015 | 0.010 | 0.019 | | core extracted | met |
+| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.69 | 2.29 | 1.57 | | core extracted | met |
+| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.075 | 0.001 | 0.012 | | core extracted | met |
 | dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic | met |
 | dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic | met |
-| threshold_error_ua (stretch): range over the 120 samples, uA | | | | | | | core extracted | -0.33 to 0.33 |
+| threshold_error_ua (stretch): range over the 120 samples, uA | | | | | | | core extracted | -0.22 to 0.36 |
 | model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | | not built, pending |
 
 Both planted faults were caught in that run: dac_msb_cascode fails dac_step and
@@ -72,8 +72,8 @@ rx_core is drawn by layout/rx_core.py in two rows, 39.6 um by 12.3 um. The input
 interleaves the ten TIA fingers with the two LA1 fingers inside a grounded guard ring, with
 Rf as a straight bar beneath. The output row holds LA2, then LA3 with the replica in its
 middle, and Rf2 beneath. Each row ends in a dummy gate at each side. rx_out leaves at the far
-end, away from rx_in and tia_out. The extraction holds no capacitor from rx_out to rx_in,
-tia_fb or tia_out.
+end, away from rx_in and tia_out. In the CI run of commit 918d08b the coupling bench found
+no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
@@ -126,24 +126,27 @@ OPEN has every failure on the pending list and is not a sign-off.
 ## Run times
 
 Each ngspice run uses one thread. The times below are wall times of the runs in the CI run
-of commit 8d394d4, eight at a time on an 8-core machine, read from the times of each run's
-files. The whole `bash .ci/run` took 10 min 55 s, of which `signoff run
-signoff/nahrix.toml` took about 10 min and signoff/rx_core.toml (DRC, LVS, extraction and
+of commit 918d08b, eight at a time on an 8-core machine, read from the times of each run's
+files. The whole `bash .ci/run` took 11 min 52 s, of which the spec check of `signoff run
+signoff/nahrix.toml` took 10 min 49 s and signoff/rx_core.toml (DRC, LVS, extraction and
 the core bench) under half a minute.
 
 | bench | runs | mean | longest | budget |
 |---|---|---|---|---|
-| receiver | 10 | 80.5 s | 86.9 s | 3.5 min |
-| calibration | 120 | 30.1 s | 38.4 s | 40 s |
-| dac | 50 | 4.5 s | 17.2 s | 10 s |
-| startup | 5 | 6.1 s | 6.6 s | 10 s |
-| stability | 5 | 2.5 s | 3.0 s | 10 s |
-| ac | 5 | 2.0 s | 2.2 s | 10 s |
-| noise | 2 | 2.2 s | 2.5 s | 10 s |
-| coupling | 5 | 0.6 s | 0.7 s | 10 s |
+| receiver | 10 | 87.1 s | 95.7 s | 3.5 min |
+| calibration | 120 | 32.3 s | 42.0 s | 40 s |
+| dac | 50 | 4.8 s | 6.2 s | 10 s |
+| startup | 5 | 6.3 s | 7.0 s | 10 s |
+| stability | 5 | 3.1 s | 3.9 s | 10 s |
+| ac | 5 | 1.9 s | 2.5 s | 10 s |
+| noise | 2 | 1.9 s | 2.0 s | 10 s |
+| coupling | 5 | 0.8 s | 1.0 s | 10 s |
 
-One of the 40 dac mismatch samples at ff_cold (sample 15) falls back to gmin stepping and
-takes 17.2 s, over the 10 s budget of a short deck.
+Five of the 120 calibration runs took 40.1 to 42.0 s with eight runs at a time, over the
+40 s budget. A lone nominal calibration run at ss_hot on the idle machine took 29.0 s
+(`signoff sim signoff/nahrix.toml calibration --corner ss_hot --samples 0 -j 1`).
 
-`make test` of the same commit, run in a clean clone under `taskset -c 0,1` so that signoff
-and ngspice had two cores, took 44 min 18 s, builds and pytest included.
+`make test` of the previous commit, 8d394d4, run in a clean clone under `taskset -c 0,1`
+so that signoff and ngspice had two cores, took 44 min 18 s, builds and pytest included.
+Commit 918d08b changed the DAC's start-up devices, the dac bench's node sets, the reporting of
+two scripts and the documents since.

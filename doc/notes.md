@@ -34,10 +34,10 @@ without error.
 the same crossover mismatch gives less offset current. A 40-sample calibration run at
 ss_cold read an offset sigma (pre_err_ua) of 1.46 uA, against 3.26 uA in the first cut. A
 DC probe of the threshold current over 40 samples at ss_cold_low_r read 1.68 uA. The bound
-S of the project rows stays at 2.5 uA. In the CI run of commit 8d394d4 the sigma of
-pre_err_ua read 1.71 uA at ss_cold, 1.57 uA at ss_hot and 2.31 uA at ss_cold_low_r, where
+S of the project rows stays at 2.5 uA. In the CI run of commit 918d08b the sigma of
+pre_err_ua read 1.69 uA at ss_cold, 1.57 uA at ss_hot and 2.29 uA at ss_cold_low_r, where
 the calibration run also carries the DAC's own mismatch at code 32, so that corner keeps
-only 0.19 uA to the bound.
+only 0.21 uA to the bound. The mean of thr_err_ua read 0.075, 0.012 and 0.001 uA.
 
 **Mean threshold error after calibration.** The first cut read a mean thr_err_ua of
 0.187 uA at ss_cold. The calibration bench reads the threshold where a ramp of 45 uA/us
@@ -133,7 +133,8 @@ their loop peaks are 0.022 and 0.036, about 33 and 29 dB of margin. No row holds
 netlist, so the loop is closed while it is measured, and near 10 dB it reads about 1 dB
 low, on the safe side. With 0.2 fF added by hand to the schematic, the margin read 8.81 dB
 at ff, 0 C, 1.98 V with high resistors, so the 0.2 fF limit alone does not hold the 10 dB
-there. The extracted core holds no capacitor from rx_out to rx_in, tia_fb or tia_out, and
+there. In the CI runs of commits 8d394d4 and 918d08b the extracted core holds no
+capacitor from rx_out to rx_in, tia_fb or tia_out, and
 its response leaves 10 dB at 0.275 fF at that crossing.
 
 **Initial conditions on the extraction.** The startup bench sets LA2's output with .ic,
