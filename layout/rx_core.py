@@ -178,6 +178,13 @@ def resistor(x0, length):
     return centres, x1
 
 
+def riser(x):
+    # climb from a resistor head on met1 to the strap tracks on met2
+    box("met2", x - 0.15, RES_Y - 0.5, x + 0.15, TRACKS[0] + STRAP / 2)
+    via(x, RES_Y - 0.3)
+    via(x, RES_Y + 0.3)
+
+
 def ring(x0, y0, x1, y1, width=0.41):
     for rect in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                  (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
@@ -206,9 +213,7 @@ def main():
     # lay Rf under the input row
     (rf_fb, rf_out), rf_end = resistor(left1 - 0.6, 14.0)
     rf_riser = rf_out + 0.6
-    box("met2", rf_riser - 0.15, RES_Y - 0.5, rf_riser + 0.15, TRACKS[0] + STRAP / 2)
-    via(rf_riser, RES_Y - 0.3)
-    via(rf_riser, RES_Y + 0.3)
+    riser(rf_riser)
 
     # ring the input row and Rf with a grounded guard
     ring_left = left1 - 0.8 - RING_GAP - 0.41
@@ -228,17 +233,14 @@ def main():
     # lay Rf2 under the output row
     (rf2_out, rf2_fb), _ = resistor(left2 - 0.1, 8.4)
     rf2_riser = rf2_out - 0.6
-    box("met2", rf2_riser - 0.15, RES_Y - 0.5, rf2_riser + 0.15, TRACKS[0] + STRAP / 2)
-    via(rf2_riser, RES_Y - 0.3)
-    via(rf2_riser, RES_Y + 0.3)
+    riser(rf2_riser)
 
     # run the rails across both rows
     for y0, y1 in (VSS_RAIL, VDD_RAIL):
         box("met1", ring_left, y0, right2 + 0.2, y1)
-    row("mcon", left1, right1, sum(VSS_TAP) / 2, pitch=0.5)
-    row("mcon", left2, right2, sum(VSS_TAP) / 2, pitch=0.5)
-    row("mcon", left1, right1, sum(VDD_TAP) / 2, pitch=0.5)
-    row("mcon", left2, right2, sum(VDD_TAP) / 2, pitch=0.5)
+    for tap in (VSS_TAP, VDD_TAP):
+        for left, right in ((left1, right1), (left2, right2)):
+            row("mcon", left, right, sum(tap) / 2, pitch=0.5)
 
     # draw the straps
     def centre(start, index):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nahrix.wave import read_wrdata  # noqa: E402
+
 CELL = "rx_core"
 OUTPUT = "rx_out"
 INPUTS = ("rx_in", "tia_fb")
@@ -213,8 +214,9 @@ def read_response(path):
         data = read_wrdata(path, columns=("zmag",), minimum_rows=10)
     except ValueError as error:
         raise SimulationError(str(error)) from None
+    # read_wrdata has already refused a scale that goes backwards and merged repeated points
     frequency, magnitude = data["time"], data["zmag"]
-    if frequency[0] > START_HZ * 1.01 or frequency[-1] < STOP_HZ * 0.99 or np.any(np.diff(frequency) <= 0):
+    if frequency[0] > START_HZ * 1.01 or frequency[-1] < STOP_HZ * 0.99:
         raise SimulationError(f"{path}: frequencies {frequency[0]:g} to {frequency[-1]:g} Hz")
     return frequency, magnitude
 

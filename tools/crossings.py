@@ -131,13 +131,18 @@ def revision():
     return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
 
 
-def write_document(corners, outcomes, specifications, jobs):
+def count_misses(outcomes):
+    """Return the runs that failed and the row verdicts other than met."""
+    failures = sum(1 for outcome in outcomes if outcome["failure"])
+    missed = sum(1 for outcome in outcomes for row in outcome["rows"] if not row["status"].startswith("met"))
+    return failures, missed
+
+
+def write_document(corners, outcomes, specifications, jobs, failures, missed):
     sources = {}
     for outcome in outcomes:
         for name, source in outcome.get("sources", {}).items():
             sources.setdefault(name, set()).add(source)
-    failures = [outcome for outcome in outcomes if outcome["failure"]]
-    missed = sum(1 for outcome in outcomes for row in outcome["rows"] if not row["status"].startswith("met"))
     lines = [
         "# Corner crossings",
         "",
@@ -159,7 +164,7 @@ def write_document(corners, outcomes, specifications, jobs):
     lines += [
         "",
         f"The last run, on {revision()} and {time.strftime('%Y-%m-%d')}, made {len(outcomes)} bench runs, "
-        f"{jobs} at a time. Of these, {len(failures)} failed to run, "
+        f"{jobs} at a time. Of these, {failures} failed to run, "
         f"and {missed} row verdicts were other than met. The runs simulated these netlists:",
         "",
         "| cell | netlist |",
@@ -213,9 +218,8 @@ def main():
                 enumerate((corner, bench) for corner in corners for bench in benches)}
     results.sort(key=lambda outcome: position[(outcome["corner"], outcome["bench"])])
 
-    write_document(corners, results, specifications, jobs)
-    failures = sum(1 for outcome in results if outcome["failure"])
-    missed = sum(1 for outcome in results for row in outcome["rows"] if not row["status"].startswith("met"))
+    failures, missed = count_misses(results)
+    write_document(corners, results, specifications, jobs, failures, missed)
     print(f"crossings: {DOCUMENT} written, {failures} benches failed to run, {missed} rows not met", flush=True)
     return 1 if failures or missed else 0
 
