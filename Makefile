@@ -9,7 +9,7 @@ SAR_SO := build/sar/nahrix_sar.so
 STIM := build/stim/prbs7.inc
 GDS := build/gds/rx_core.gds
 
-.PHONY: all tables typ layout gds crossings yield datasheet test pytest signoff sar stim clean
+.PHONY: all tables typ layout gds crossings yield datasheet logic flow vectors test pytest signoff sar stim clean
 
 all: sar stim gds
 
@@ -45,9 +45,25 @@ layout: gds
 crossings: all
 	$(PYTHON) tools/crossings.py
 
-yield datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# model's calibration and error rate over N parameter sets drawn from the model bench's runs
+N ?= 2000
+yield: all
+	$(PYTHON) tools/yield.py -n $(N)
+
+# datasheet from the last signoff runs, the model and the layout
+datasheet: all
+	$(PYTHON) tools/datasheet.py
+
+# calibration logic: self-checking bench and reset test in Icarus, stock OpenROAD flow
+logic:
+	$(PYTHON) tools/logic.py
+
+flow:
+	$(PYTHON) tools/flow.py
+
+# logic bench vectors from the model
+vectors:
+	$(PYTHON) -m nahrix.model vectors --out tests/cases/sar_vectors.txt
 
 pytest: all
 	$(PYTHON) -m pytest -v tests

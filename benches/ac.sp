@@ -26,5 +26,10 @@ let peaking_db = zr_max - zr_1m
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 echo "chain_dbohm = $&zr_1m"
+
+* response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat zr zt
 .endc
 .end

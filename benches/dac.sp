@@ -166,6 +166,14 @@ if $failed = 0
   let i0 = 1e6 * ioff[0]
   let i63 = 1e6 * ioff[63]
   echo "dac: code 0 $&i0 uA, code 63 $&i63 uA, smallest step $&smin uA"
+
+  * transfer for the datasheet
+  * The const plot has no scale of its own, and wrdata needs one as long as the currents.
+  let dac_code = vector(64)
+  setscale dac_code
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dac.dat ioff ion
 else
   echo "dac: an operating point or the transient failed, no figures"
 end

@@ -7,7 +7,7 @@ receiver loop stability
 * Each probe is a series source and a current injection, both zero in the operating point. The
 * wrapper keeps the instance path of rx_top, so the trim reads the same vref.
 .subckt rx_loops rx_in tia_fb tia_out la_mid la_fb rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd vss
-xrx rx_in tia_fb tia_out la_mid la_fb rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd vss rx_open
+xrx rx_in tia_fb tia_out la_mid la_fb rx_out rx_in rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd vss rx_open
 .ends
 xtop rx_in tfb tia_out lmid lfb rx_out clk cmp b5 b4 b3 b2 b1 b0 done vdd 0 rx_loops
 vt rx_in tfb dc 0 ac 0

@@ -75,6 +75,11 @@ foreach rail 0 $vh
   if dac_landed gt $current
     set current = "$&dac_landed"
   end
+
+  * record for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup_{$rail}.dat v(rx_in) v(xtop.xrx.xcore.xla_n2) v(xtop.xrx.vref) iref isink
 end
 let inverter_ns = $inverters * 1e9
 let reference_ns = $reference * 1e9

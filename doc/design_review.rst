@@ -56,7 +56,14 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        row threshold_error_mean holds the mean of thr_err_ua over the 40 calibration runs
        within 0.15 uA at ss_cold, ss_cold_low_r and ss_hot in CI. The first cut's 0.187 uA
        at ss_cold came from the chain's delay on the bench's ramp (see the design notes).
-       The model and the logic bench case for the half step are not built yet.
+       The model bench copies the search bit for bit (nahrix/model.py) and holds its code
+       to the transistors' on the 40 calibration samples at ss_cold and at ss_hot (row
+       model_agreement, CI). The logic bench runs every vector of the model with done
+       driving the half step of its DAC model, and counts a run whose done rises before the
+       last decision or whose residual after done differs from the model's (row
+       logic_bench, CI). The project row residual_centring holds the model's largest
+       residual over 5 to 25 uA within 0.75 of a step at every corner, and the planted
+       fault half_step_full_unit must fail it.
    * - R5
      - medium
      - The first edge after calibration starts from the threshold and reads 0.19 to
@@ -71,7 +78,10 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        so the reset code appears only at the first clock.
      - rst_n high for 2 ns and then asserted, done bridged to a node, a plain Verilog
        wrapper listed first with one input and one output vector.
-     - The logic-only d_cosim test in CI.
+     - The logic-only d_cosim test in CI. The Icarus reset test starts from unknown
+       registers and counts every output still unknown once rst_n is asserted (row
+       logic_reset, CI), and the logic bench checks done 27 cycles after each release,
+       also after a reset asserted in mid-search (row logic_bench, CI).
    * - R7
      - medium
      - A ramp that misses the threshold voids the run, and a second measure sharing a name
@@ -85,8 +95,9 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
      - The CI time left out the 10 uA runs and the fault reruns.
      - Per-run budgets and faults aimed at short benches.
      - Bench times from the CI run and the time of `make test` on two cores
-       (`taskset -c 0,1`) are in the README. Two planted faults aim at the short dac and
-       coupling benches. The logic fault is not built yet.
+       (`taskset -c 0,1`) are in the README. The planted faults aim at the short dac,
+       coupling and logic benches, and the half-step fault at the model bench's five
+       nominal runs.
    * - R9
      - low
      - A phase margin of 50 deg gives 18% overshoot, more than the jitter budget assumed.

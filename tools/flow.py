@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+# Stock flow for cal_sar
+
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "cal_sar" / "config.mk"
+TIMING_SCRIPT = ROOT / "flow" / "cal_sar" / "final_timing.tcl"
+PLATFORM = "sky130hd"
+DESIGN = "cal_sar"
+VARIANT = "base"
+THREADS = 2
+
+STAGES = [
+    ("synth", 300),
+    ("floorplan", 300),
+    ("place", 300),
+    ("cts", 300),
+    ("route", 900),
+    ("finish", 300),
+]
+CORNERS = ["slow", "fast"]
+
+
+class FlowError(Exception):
+    pass
+
+
+def report(message):
+    print(f"flow: {message}", flush=True)
+
+
+def run_make(work, targets, log, timeout, extra_env=None):
+    flow_home = Path(os.environ["FLOW_HOME"])
+    command = [
+        "make",
+        "-f", str(flow_home / "Makefile"),
+        f"DESIGN_CONFIG={CONFIG}",
+        f"WORK_HOME={work}",
+        f"FLOW_VARIANT={VARIANT}",
+        f"NUM_CORES={THREADS}",
+        *targets,
+    ]
+    env = dict(os.environ, **(extra_env or {}))
+
+    # Run from the work folder, because some steps drop files in the current one
+    with open(log, "a") as output:
+        output.write("$ " + " ".join(command) + "\n")
+        output.flush()
+        process = subprocess.Popen(command, cwd=work, env=env, stdout=output,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            status = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGTERM)
+            try:
+                process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+            raise FlowError(f"{' '.join(targets)} timed out after {timeout} s, see {log}")
+    if status != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-25:]
+        for line in tail:
+            print(f"  | {line}", flush=True)
+        raise FlowError(f"{' '.join(targets)} failed with status {status}, see {log}")
+
+
+def read_text(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    return path.read_text(errors="replace")
+
+
+def last_match(pattern, text, source):
+    matches = list(re.finditer(pattern, text, re.MULTILINE))
+    if not matches:
+        raise FlowError(f"no line matching '{pattern}' in {source}")
+    return matches[-1]
+
+
+def route_violations(logs):
+    log = logs / "5_2_route.log"
+    text = read_text(log)
+    if "[INFO DRT-0198] Complete detail routing." not in text:
+        raise FlowError(f"detailed routing did not complete in {log}")
+    match = last_match(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", text, log)
+    report(f"{log.name}: {match.group(0).strip()}")
+    return int(match.group(1))
+
+
+def corner_slacks(work, logs, corner, make_log):
+    stem = f"timing_{corner}"
+    log = logs / f"{stem}.log"
+    run_make(work, ["run", f"RUN_SCRIPT={TIMING_SCRIPT}", f"RUN_LOG_NAME_STEM={stem}"],
+             make_log, 300, {"TIMING_CORNER": corner})
+    text = read_text(log)
+
+    # Check the session and pass on its warnings
+    if not re.search(r"^Timing at the " + corner + r" corner$", text, re.MULTILINE):
+        raise FlowError(f"{log} does not come from the {corner} corner")
+    for line in text.splitlines():
+        if re.match(r"^(\[ERROR|Error)", line):
+            raise FlowError(f"{log}: {line.strip()}")
+        if re.match(r"^(\[WARNING|Warning)", line):
+            report(f"{log.name}: {line.strip()}")
+
+    slacks = {}
+    for side, name in (("max", "setup"), ("min", "hold")):
+        match = last_match(r"^worst slack " + side + r" (\S+)\s*$", text, log)
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise FlowError(f"{log}: cannot read '{match.group(0).strip()}'")
+        if not abs(value) < 1e6:
+            raise FlowError(f"{log}: no constrained {name} path ('{match.group(0).strip()}')")
+        report(f"{log.name}: {match.group(0).strip()}")
+        slacks[name] = value
+    return slacks
+
+
+def design_summary(logs):
+    text = read_text(logs / "6_report.log")
+    total = last_match(r"^\s*Total\s+(\d+)\s+([\d.]+)\s*$", text, "6_report.log")
+    physical = 0
+    for kind in ("Fill cell", "Tap cell"):
+        match = re.search(r"^\s*" + kind + r"\s+(\d+)\s+[\d.]+\s*$", text, re.MULTILINE)
+        physical += int(match.group(1)) if match else 0
+    area = last_match(r"^Design area .*$", text, "6_report.log")
+    report(f"{int(total.group(1)) - physical} cells besides fill and taps, {area.group(0).strip()}")
+
+
+def main():
+    started = time.monotonic()
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    logs = work / "logs" / PLATFORM / DESIGN / VARIANT
+    results = work / "results" / PLATFORM / DESIGN / VARIANT
+    make_log = work / "flow_make.log"
+
+    # Start clean, because make does not track the design configuration
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder / PLATFORM / DESIGN, ignore_errors=True)
+    make_log.unlink(missing_ok=True)
+    report(f"working in {work}, {THREADS} threads")
+
+    # Run the stock flow up to the final report and GDS
+    for target, timeout in STAGES:
+        stage_start = time.monotonic()
+        report(f"{target} ...")
+        run_make(work, [target], make_log, timeout)
+        report(f"{target} done in {time.monotonic() - stage_start:.0f} s")
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+        if not (results / name).is_file():
+            raise FlowError(f"the flow left no {results / name}")
+    design_summary(logs)
+
+    violations = route_violations(logs)
+
+    # Time the routed design at each corner with the extracted parasitics
+    slacks = {}
+    for corner in CORNERS:
+        report(f"timing at the {corner} corner ...")
+        slacks[corner] = corner_slacks(work, logs, corner, make_log)
+    setup = min(slacks[corner]["setup"] for corner in CORNERS)
+    hold = min(slacks[corner]["hold"] for corner in CORNERS)
+
+    report(f"finished in {time.monotonic() - started:.0f} s")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {violations}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        report(f"FAILED: {error}")
+        sys.exit(1)

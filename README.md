@@ -77,6 +77,58 @@ no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
+## Calibration model
+
+The model in nahrix/model.py predicts what the calibration does with one sample of the
+circuit. Its threshold at code c is the threshold at the reset code plus the DAC's current
+at c less its current at 32, plus the half step once done is high. The comparator keeps a
+trial bit while the mean photocurrent exceeds that threshold by more than the comparator's
+offset referred to rx_in (its offset voltage over the chain's DC gain). The search is the
+logic's own: MSB first from code 32, the next lower bit set for its trial, and the half
+step switched on by done after the last decision. The model returns the final code, the
+residual threshold error with the half step on, and the bit-error rate of NRZ data sliced
+at that threshold with the receiver's input-referred noise.
+
+The model bench (`model`, tools/model_bench.py) measures those figures on each sample and
+corner with three short decks on the same netlist, in the same device order as the
+calibration deck, so that every device draws the same mismatch:
+
+| figure | deck and method |
+|---|---|
+| DAC transfer, codes 0 to 63 | one operating point a code, the DAC's current read at its output tap into rx_in |
+| half step | operating points at code 32 with done low and high |
+| threshold at the reset code | bisection of the photocurrent on operating points until rx_out meets vref |
+| chain DC gain | rx_out less vref at the threshold plus and minus 50 nA |
+| comparator offset | bisection of the step between its signal input and vref, one decision a 5 ns transient |
+| comparator noise | .noise at the input pair's gates with the clock low: an estimate that holds the input filters' kT/C and leaves out the pair's own noise during its short integration |
+| receiver noise | .noise at the code that the model predicts, half step on, referred to the photocurrent by the 1 MHz gain |
+| transistor code | a 1.56 us calibration of the same sample with the logic in d_cosim |
+
+It prints code_error_lsb (the model's code against the transistors'), residual_ua, the
+bit-error rates at 20 and 10 uA pp (ber_20u, ber_10u, and their logarithms, since they
+underflow), and residual_worst_lsb, the largest residual over mean photocurrents of 5 to
+25 uA in steps. `make yield` draws parameter sets from the bench's runs and records the
+threshold yield and error rates in doc/yield.md.
+
+## Calibration logic
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 20 MHz calibration clock |
+| rst_n | input | asynchronous reset, active low, released through a two-flop synchroniser |
+| cmp | input | comparator decision, sampled on the falling edge |
+| code[5:0] | output | DAC code, 32 in reset |
+| done | output | high 27 cycles after the release; switches the half step |
+
+The logic bench (`logic`, tools/logic.py) runs cal_sar.sv in Icarus against a behavioural
+comparator and DAC on the vectors that the model writes into tests/cases/, and counts every
+run whose code, done cycle or half-step switching differs from the model's. It also asserts
+reset in mid-search and drives a comparator that toggles every cycle. The reset test starts
+from unknown registers and counts the outputs still unknown after reset. The flow bench
+(`flow`, tools/flow.py) runs the stock OpenROAD flow in `$FLOW_HOME` on sky130hd at 20 MHz
+with the slow and fast Liberty corners, never calls the flow's `make lvs` (it fails as
+installed), and times the routed design at both corners with a 5% derate.
+
 ## Daily use
 
 | command | does |
@@ -85,8 +137,15 @@ no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 | `make typ` | runs the whole receiver at typical: reset, calibration with the light at its mean, then PRBS7 at 622 Mb/s |
 | `make layout` | draws rx_core with layout/rx_core.py into build/gds/, redraws the layout plot and runs `signoff run signoff/rx_core.toml` (Magic and KLayout DRC, netgen LVS, extraction and the core bench) |
 | `make crossings` | runs the short benches at the four corner crossings, outside CI, and rewrites the crossings document |
+| `make yield N=2000` | runs the model bench on the 40 mismatch samples of each slow corner, draws N parameter sets a corner from those runs with a fixed seed, runs the model's calibration and error rate on each, and writes doc/yield.md (about 6 minutes on 8 cores) |
+| `make datasheet` | builds doc/datasheet.md and its plots in doc/datasheet/ from the last `make signoff` or `make test` runs, the summary of `make yield` and the layout; it runs the plot benches itself (about 3 minutes) |
+| `make logic` | the self-checking logic bench and the Icarus reset test |
+| `make flow` | the stock OpenROAD flow on sky130hd for cal_sar, timed at its slow and fast corners with a 5% derate |
+| `make vectors` | rewrites the logic bench's vectors in tests/cases/ from the model |
 | `make test` | builds the logic, the stimulus and the GDS, runs pytest, `signoff run` on signoff/rx_core.toml and signoff/nahrix.toml, and prints the pending list |
-| `make yield N=2000`, `make datasheet` | not built yet; each stands in signoff/pending and the command fails |
+
+Run `make signoff` (or `make test`) and `make yield` before `make datasheet`, because the
+datasheet reads their results.
 
 On a fresh Debian machine with the tools below on PATH, these two commands set it up and
 run the typical receiver, then the whole test:
@@ -103,7 +162,9 @@ make test
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator, through `ngspice vlnggen` | the calibration logic inside ngspice |
 | Magic, netgen and KLayout | DRC, LVS and extraction of rx_core, run by signoff |
-| Python 3 with numpy, pytest, gdstk and matplotlib | tables, stimulus, extractors, tests, the layout script and its plot |
+| Icarus Verilog (iverilog, vvp) | the logic bench and the reset test |
+| OpenROAD with Yosys and the stock flow in `$FLOW_HOME` | synthesis, place and route and timing of cal_sar on sky130hd |
+| Python 3 with numpy, pytest, gdstk and matplotlib | tables, stimulus, extractors, the model, tests, the layout script, the datasheet and its plots |
 | signoff | the sign-off command; only a run whose last line is SIGNOFF PASS is signed off |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). A `signoff run` that ends in SIGNOFF
@@ -116,12 +177,13 @@ OPEN has every failure on the pending list and is not a sign-off.
 | ip/ | one hand-written SPICE subcircuit a block: rx_inv, tia, la, replica, rx_core, cal_dac, cal_comp, clk_buf, rx_top |
 | rtl/ | cal_sar.sv and the wrapper nahrix_sar.v for d_cosim |
 | benches/ | the ngspice decks of the signoff configuration and the receiver's post script |
-| nahrix/ | PRBS7 generator, record reader, code, eye and jitter extractors |
+| nahrix/ | PRBS7 generator, record reader, code, eye and jitter extractors, and the calibration model |
 | layout/ | the gdstk script that draws rx_core and the script that plots it |
-| tools/ | the device table sweep, the coupling bench and the crossings runner |
-| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tools/ | the device table sweep, the coupling, model, logic and flow benches, the crossings runner, the yield and the datasheet |
+| flow/ | the stock flow's configuration and constraints for cal_sar |
+| tests/ | pytest cases, their inputs in tests/cases/, the logic testbenches in tests/logic/ and the planted faults in tests/faults/ |
 | signoff/ | nahrix.toml, rx_core.toml, crossings.toml, the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the crossings and the layout plot |
+| doc/ | the datasheet and its plots, the yield, the design review table, the design notes, the crossings and the layout plot |
 
 ## Run times
 

@@ -2,8 +2,59 @@
 
 Each entry is a failure met while the design was built, with its cause and the fix. The
 figures are schematic figures from `signoff sim` runs of the bench named, unless an entry
-says that it read the extraction. The entries of the revision after the first cut come
-first.
+says that it read the extraction. The newest entries come first.
+
+## Model, logic and flow
+
+**Mismatch draws follow the deck's order.** The kit draws each device's mismatch as the
+netlist is expanded, so a block deck that puts the DAC ahead of the core gave the replica a
+different vref (0.9337 V against 0.9353 V at ff_cold, seed 2). Every deck of the model bench
+instantiates rx_open in rx_top's order and then the sampler, as the calibration deck does.
+rx_open gained two taps for it (the DAC output and the comparator's signal input), which
+rx_top straps to rx_in and rx_out. The model bench's threshold at the reset code then read
+13.327 uA at ss_cold sample 3, where the calibration bench's ramp read 13.377 uA (its ramp
+delay adds about 0.05 uA), and both calibrations ended on code 35.
+
+**DAC sweep in gmin stepping.** A DC sweep of the code took 13,400 Newton iterations for 64
+points (10 s at tt), also with the receiver cut off from the DAC and also in Gray order, so
+the DAC's own bias loop caused it. One operating point a code, with the dac bench's node
+sets, takes 2.2 s.
+
+**Offset bisection cost.** Nine 5 ns transients of the whole receiver take 2.5 s. A 10 ns
+window with the clock edge at 5 ns took 1.1 s a step. The decision is read from the sign of
+the StrongARM's latch nodes at 5 ns, because the SR latch lags behind a decision taken
+with 0.1 mV.
+
+**Noise at the wrong code.** .noise at the reset code read 108 nA at tt, where the noise
+bench at the trimmed code reads 94 nA, because more sinks are on. The model bench measures
+the receiver's noise at the code that the model predicts, with the half step on.
+
+**Hidden error line.** ngspice's stderr and stdout shared one log, and a control error
+("Option 'singlescale' not possible", from a scale that did not match the currents) landed
+in the middle of another line, where a check for lines that begin with "error" missed it.
+The bench keeps stderr apart and fails on "error" anywhere, and it deletes the transfer file
+before each run, so a stale file cannot stand in.
+
+**Flow hold margin.** With HOLD_SLACK_MARGIN at 0.1 ns the flow repaired nothing and the
+worst hold slack was 0.11 ns (a removal check from the reset synchroniser at the fast
+corner). At 0.25 ns the flow adds six hold buffers and reads 0.254 ns.
+
+**Tie cell beside the synchroniser.** Synthesis ties the synchroniser's first stage with a
+conb_1, which needs one free site on each side (npc.2). The flow configuration pads it
+before each legalisation.
+
+**Stray flow output.** The flow's final extraction writes cal_sar.totCap into the folder
+that make runs from, which was inside the flow's installation. The flow script runs make
+from its own work folder.
+
+**Icarus limits.** In Icarus 13 a `\r` in a string literal is the letter r, `.atoi()` on an
+element of a string array and an automatic task with string locals crash vvp, and `inside`,
+function output ports and array task ports are refused. The logic bench uses character
+codes, a small field parser, static tasks and module-level arrays, and reads its vectors
+with $fscanf, which brought the bench from 1.2 s to 0.5 s.
+
+**A const plot has no scale.** wrdata from the const plot failed because that plot's scale is
+one value long. The dac and model benches give it a code vector as its scale first.
 
 ## Revision: receiver core
 
