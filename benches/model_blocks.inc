@@ -61,7 +61,6 @@ let half_ua = (i(vprobe) - $dac_off) * 1e6
 echo "half_ua = $&half_ua"
 alter vhalf dc = 0
 
-rusage time
 * threshold at the reset code, by bisection on the photocurrent
 * Each op opens a new plot, so the running values are kept in variables.
 set low = 0
@@ -133,7 +132,6 @@ else
   echo "model blocks: rx_out is above vref in the dark"
 end
 
-rusage time
 * comparator offset, by bisection on one decision a step
 * Each transient starts from the operating point with the clock low, so both latch nodes are
 * precharged and the first rising edge makes one decision. The sign of the latch nodes is read,
@@ -163,7 +161,6 @@ else
   echo "model blocks: comparator offset outside 32 mV"
 end
 
-rusage time
 * comparator noise at its decision point
 * The estimate is the noise at the input pair's gates with the clock low, where each
 * decision samples it: the input filters' kT/C. The pair's own noise during the short
