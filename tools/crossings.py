@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nahrix.revision import revision  # noqa: E402
+
 CONFIG = Path("signoff/crossings.toml")
 OUT = Path("build/crossings")
 DOCUMENT = Path("doc/crossings.md")
@@ -121,16 +125,6 @@ def cell(text, length=240):
     return text if len(text) <= length else text[:length - 3] + "..."
 
 
-def revision():
-    """Name the commit that the run simulated, and whether the tree differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
-        return "a tree outside git"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
-
-
 def count_misses(outcomes):
     """Return the runs that failed and the row verdicts other than met."""
     failures = sum(1 for outcome in outcomes if outcome["failure"])
@@ -163,7 +157,7 @@ def write_document(corners, outcomes, specifications, jobs, failures, missed):
                      f"{corner.get('res', 'typical')} |")
     lines += [
         "",
-        f"The last run, on {revision()} and {time.strftime('%Y-%m-%d')}, made {len(outcomes)} bench runs, "
+        f"The last run, on {revision(ROOT)} and {time.strftime('%Y-%m-%d')}, made {len(outcomes)} bench runs, "
         f"{jobs} at a time. Of these, {failures} failed to run, "
         f"and {missed} row verdicts were other than met. The runs simulated these netlists:",
         "",

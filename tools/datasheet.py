@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import plots  # noqa: E402
+from nahrix.revision import revision  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
 CONFIGS = {"nahrix": Path("signoff/nahrix.toml"), "rx_core": Path("signoff/rx_core.toml")}
@@ -180,16 +181,6 @@ def pending_reason(pending, config, row):
         if fnmatch.fnmatch(config, name) and check == "spec" and fnmatch.fnmatch(row, item or "*"):
             return reason
     return ""
-
-
-def revision():
-    """Name the checked-out commit, and whether tracked files differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
-        return "a tree outside git"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return f"commit {commit.stdout.strip()}" + (" plus uncommitted changes" if changed else "")
 
 
 def stamp(path):
@@ -695,7 +686,7 @@ def main():
 
     try:
         # Read the sign-off results and the model summary
-        tree = revision()
+        tree = revision(ROOT)
         pending = read_pending()
         records, results = {}, {}
         for name in CONFIGS:

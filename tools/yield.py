@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nahrix import model  # noqa: E402
+from nahrix.revision import revision  # noqa: E402
 
 CONFIG = "signoff/nahrix.toml"
 CORNERS = ("ss_cold", "ss_cold_low_r", "ss_hot")
@@ -205,12 +206,7 @@ def main():
     summary = {"command": f"make yield N={args.n}", "n": args.n, "seed": args.seed, "corners": {},
                "date": datetime.date.today().isoformat()}
     distributions = {}
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    summary["source"] = (f"model bench, {SAMPLES} samples at {', '.join(CORNERS)}, commit {commit}"
-                         + (" plus uncommitted changes" if dirty else ""))
+    summary["source"] = f"model bench, {SAMPLES} samples at {', '.join(CORNERS)}, {revision(ROOT)}"
 
     for corner in CORNERS:
         folder = work / f"runs_{corner}"
