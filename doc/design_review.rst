@@ -56,14 +56,15 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        row threshold_error_mean holds the mean of thr_err_ua over the 40 calibration runs
        within 0.15 uA at ss_cold, ss_cold_low_r and ss_hot in CI. The first cut's 0.187 uA
        at ss_cold came from the chain's delay on the bench's ramp (see the design notes).
-       The model bench copies the search bit for bit (nahrix/model.py) and holds its code
-       to the transistors' on the 40 calibration samples at ss_cold and at ss_hot (row
-       model_agreement, CI). The logic bench runs every vector of the model with done
-       driving the half step of its DAC model, and counts a run whose done rises before the
-       last decision or whose residual after done differs from the model's (row
-       logic_bench, CI). The project row residual_centring holds the model's largest
-       residual over 5 to 25 uA within 0.75 of a step at every corner, and the planted
-       fault half_step_full_unit must fail it.
+       The model bench copies the search bit for bit and holds its code to the
+       transistors' on the 40 calibration samples at ss_cold and at ss_hot (row
+       model_agreement: 0 LSB on all 80 in the CI run of commit 383aadb). The logic bench
+       runs every vector of the model with done driving the half step of its DAC model, and
+       counts a run whose done rises before the last decision or whose residual after done
+       differs from the model's (row logic_bench: no failure in the same run). The project
+       row residual_centring holds the model's largest residual over 5 to 25 uA within 0.75
+       of a step at every corner (0.513 to 0.527 in the same run), and the planted fault
+       half_step_full_unit, a half-step sink drawn as a full unit, failed it there.
    * - R5
      - medium
      - The first edge after calibration starts from the threshold and reads 0.19 to
@@ -80,8 +81,9 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        wrapper listed first with one input and one output vector.
      - The logic-only d_cosim test in CI. The Icarus reset test starts from unknown
        registers and counts every output still unknown once rst_n is asserted (row
-       logic_reset, CI), and the logic bench checks done 27 cycles after each release,
-       also after a reset asserted in mid-search (row logic_bench, CI).
+       logic_reset: none in the CI run of commit 383aadb), and the logic bench checks done
+       27 cycles after each release, also after a reset asserted in mid-search (row
+       logic_bench, the same run).
    * - R7
      - medium
      - A ramp that misses the threshold voids the run, and a second measure sharing a name

@@ -227,7 +227,11 @@ def extracted_cells(folder, bench):
 def source_text(row, netlist, extracted):
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        return "model"
+        return "model, from block runs on the extracted core"
+    if bench == "logic":
+        return "logic in Icarus"
+    if bench == "flow":
+        return "routed logic, OpenROAD"
     if netlist == "layout":
         return "extracted layout"
     if netlist == "schematic" and extracted:
@@ -622,7 +626,8 @@ def write_document(records, results, summary, summary_path, figures, tree):
         "## Results",
         "",
         "The figures below are read from the last sign-off runs, listed here. A run's inputs are compared "
-        "with the files now in the tree.",
+        "with the files now in the tree. A built GDS carries the time of its build, so a rebuild differs from "
+        "the run's copy even where its script is unchanged.",
         "",
     ]
     run_lines = []

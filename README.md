@@ -27,44 +27,56 @@ ends, done switches on a half-step sink so that the residual error is centred.
 
 ## Results
 
-The table comes from `bash .ci/run` in a clean clone of commit 918d08b on 2026-12-25, whose
-`signoff run signoff/rx_core.toml` ended in SIGNOFF PASS and `signoff run
-signoff/nahrix.toml` in SIGNOFF OPEN, with only the rows of the model and the logic open.
+The table comes from `bash .ci/run` in a clean clone of commit 383aadb on 2026-12-25. Both
+`signoff run signoff/rx_core.toml` and `signoff run signoff/nahrix.toml` ended in SIGNOFF
+PASS, every row was met, all four planted faults were caught, and signoff/pending was empty.
+The later commits change the reporting of the scripts and the documents only.
 rx_core is simulated from its extraction (capacitance only) in every bench, and the DAC,
 comparator and clock buffer from their schematics with estimated wire loads, as are the
-nets between blocks in rx_top. The column "netlist" says which. Rows that are not met
-stand in signoff/pending, and the design notes give the attempts behind the figures.
+nets between blocks in rx_top. The column "source" says which, and marks the figures of the
+model and of the logic.
 
-| row | limit | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold | netlist | status |
-|---|---|---|---|---|---|---|---|---|
-| receive_typ, ber: bit errors of 254 scored bits, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted | met |
-| jitter: dj_ui, UI pp | at most 0.2 | 0.0025 | 0.0051 | 0.0179 | 0.0044 | 0.0035 | core extracted | met |
-| cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | core extracted | met |
-| power: mW while receiving | at most 20 | 5.93 | | | | | core extracted | met |
-| ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted | met |
-| transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted | met |
-| bandwidth: -3 dB, MHz | at least 450 | 1009 | 693.5 | 717.8 | 752.5 | 1183 | core extracted | met |
-| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1021 | 699.8 | 714.8 | 739.1 | 1191 | extracted | met |
-| noise: input-referred to 450 MHz, nA rms | at most 200 | 94.3 | | | 90.4 | | core extracted | met |
-| tia_stability: phase margin, deg | at least 45 | 79.9 | 71.5 | 69.5 | 74.1 | 85.2 | core extracted | met |
-| la_stability: phase margin, deg | at least 45 | 70.6 | 72.4 | 75.3 | 71.8 | 72.6 | core extracted | met |
-| startup: settling from either rail, ns | at most 100 | 50.2 | 61.1 | 59.1 | 66.4 | 57.3 | core extracted | met |
-| dac_step: largest step, uA | at most 0.75 | 0.494 | 0.454 | 0.599 | 0.448 | 0.557 | schematic | met |
-| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | | 0.683 | schematic | met |
-| threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | 1 | | core extracted | met |
-| coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| chain_margin (project): loop margin of that coupling, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted | met, at the ceiling that a zero capacitance prints |
-| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.69 | 2.29 | 1.57 | | core extracted | met |
-| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.075 | 0.001 | 0.012 | | core extracted | met |
-| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic | met |
-| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic | met |
-| threshold_error_ua (stretch): range over the 120 samples, uA | | | | | | | core extracted | -0.22 to 0.36 |
-| model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | | not built, pending |
+| row | limit | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|---|
+| receive_typ, ber: bit errors of 254 scored bits, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| jitter: dj_ui, UI pp | at most 0.2 | 0.0025 | 0.0051 | 0.0179 | 0.0044 | 0.0035 | core extracted |
+| cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | core extracted |
+| power: mW while receiving | at most 20 | 5.93 | | | | | core extracted |
+| ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted |
+| bandwidth: -3 dB, MHz | at least 450 | 1009 | 693.5 | 717.8 | 752.5 | 1183 | core extracted |
+| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1021 | 699.8 | 714.8 | 739.1 | 1191 | extracted |
+| noise: input-referred to 450 MHz, nA rms | at most 200 | 94.3 | | | 90.4 | | core extracted |
+| tia_stability: phase margin, deg | at least 45 | 79.9 | 71.5 | 69.5 | 74.1 | 85.2 | core extracted |
+| la_stability: phase margin, deg | at least 45 | 70.6 | 72.4 | 75.3 | 71.8 | 72.6 | core extracted |
+| startup: settling from either rail, ns | at most 100 | 50.2 | 61.1 | 59.1 | 66.4 | 57.3 | core extracted |
+| dac_step: largest step, uA | at most 0.75 | 0.494 | 0.454 | 0.599 | 0.448 | 0.557 | schematic |
+| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | | 0.683 | schematic |
+| threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | 1 | | core extracted |
+| model_agreement: code of the model against the transistors, 40 samples, LSB | at most 1 | | 0 | | 0 | | model against core extracted |
+| logic_bench: failed runs and checks of the logic bench | 0 | 0 | | | | | logic (Icarus) |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | | | logic (Icarus) |
+| logic_setup_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 9.30 | | | | | routed logic (OpenROAD) |
+| logic_hold_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 0.254 | | | | | routed logic (OpenROAD) |
+| logic_route: violations after detailed routing | 0 | 0 | | | | | routed logic (OpenROAD) |
+| residual_centring (project): model's largest residual over 5 to 25 uA, LSB | at most 0.75 | 0.521 | 0.517 | 0.513 | 0.527 | 0.518 | model, blocks with core extracted |
+| coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted |
+| coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted |
+| chain_margin (project): loop margin of that coupling, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted, at the ceiling that a zero capacitance prints |
+| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.69 | 2.29 | 1.57 | | core extracted |
+| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.075 | 0.001 | 0.012 | | core extracted |
+| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic |
+| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic |
+| threshold_error_ua (stretch): range over the 120 samples, uA | | | -0.22 to 0.36 over the three slow corners | | | | core extracted |
 
-Both planted faults were caught in that run: dac_msb_cascode fails dac_step and
-rx_out_beside_rx_in fails coupling_input. The short benches at the four corner crossings
-are recorded in the crossings document, from a run of `make crossings` on the same design.
+The logic rows run once, with no analog corner, and stand in the tt column. The model bench
+ran 85 times (40 samples at ss_cold and at ss_hot, and the nominal run at each corner), and
+its code matched the transistors' in all 85. The four planted faults were caught in the same
+run: dac_msb_cascode fails dac_step, rx_out_beside_rx_in fails coupling_input,
+half_step_full_unit fails residual_centring and sar_keeps_low fails logic_bench. The short
+benches at the four corner crossings are recorded in the crossings document, from a run of
+`make crossings` on the design before the model's taps were added to rx_open. The datasheet
+and the yield document hold the model's figures and the plots.
 
 ## Layout
 
@@ -188,27 +200,29 @@ OPEN has every failure on the pending list and is not a sign-off.
 ## Run times
 
 Each ngspice run uses one thread. The times below are wall times of the runs in the CI run
-of commit 918d08b, eight at a time on an 8-core machine, read from the times of each run's
-files. The whole `bash .ci/run` took 11 min 52 s, of which the spec check of `signoff run
-signoff/nahrix.toml` took 10 min 49 s and signoff/rx_core.toml (DRC, LVS, extraction and
-the core bench) under half a minute.
+of commit 383aadb, eight at a time on an 8-core machine, read from the times of each run's
+files. The whole `bash .ci/run` took 16 min 34 s, of which the spec check of `signoff run
+signoff/nahrix.toml` took 14 min 45 s, its four planted faults 54 s, and
+signoff/rx_core.toml (DRC, LVS, extraction and the core bench) under half a minute.
 
 | bench | runs | mean | longest | budget |
 |---|---|---|---|---|
-| receiver | 10 | 87.1 s | 95.7 s | 3.5 min |
-| calibration | 120 | 32.3 s | 42.0 s | 40 s |
-| dac | 50 | 4.8 s | 6.2 s | 10 s |
-| startup | 5 | 6.3 s | 7.0 s | 10 s |
-| stability | 5 | 3.1 s | 3.9 s | 10 s |
-| ac | 5 | 1.9 s | 2.5 s | 10 s |
-| noise | 2 | 1.9 s | 2.0 s | 10 s |
-| coupling | 5 | 0.8 s | 1.0 s | 10 s |
+| receiver | 10 | 91.4 s | 106.8 s | 3.5 min |
+| calibration | 120 | 32.1 s | 45.8 s | 40 s |
+| model | 85 | 19.0 s | 22.5 s | 30 s |
+| flow | 1 | 69.4 s | 69.4 s | |
+| dac | 50 | 4.7 s | 6.1 s | 10 s |
+| startup | 5 | 7.0 s | 7.4 s | 10 s |
+| stability | 5 | 2.7 s | 2.9 s | 10 s |
+| ac | 5 | 2.1 s | 2.9 s | 10 s |
+| noise | 2 | 2.0 s | 2.1 s | 10 s |
+| coupling | 5 | 0.6 s | 0.6 s | 10 s |
+| logic | 1 | 0.4 s | 0.4 s | 10 s |
 
-Five of the 120 calibration runs took 40.1 to 42.0 s with eight runs at a time, over the
+Ten of the 120 calibration runs took 40.1 to 45.8 s with eight runs at a time, over the
 40 s budget. A lone nominal calibration run at ss_hot on the idle machine took 29.0 s
 (`signoff sim signoff/nahrix.toml calibration --corner ss_hot --samples 0 -j 1`).
 
-`make test` of the previous commit, 8d394d4, run in a clean clone under `taskset -c 0,1`
-so that signoff and ngspice had two cores, took 44 min 18 s, builds and pytest included.
-Commit 918d08b changed the DAC's start-up devices, the dac bench's node sets, the reporting of
-two scripts and the documents since.
+`make test` on two cores was last timed on commit 8d394d4, in a clean clone under
+`taskset -c 0,1`: 44 min 18 s, builds and pytest included. The model bench and the flow
+have been added since.
