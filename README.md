@@ -84,7 +84,7 @@ rx_core is drawn by layout/rx_core.py in two rows, 39.6 um by 12.3 um. The input
 interleaves the ten TIA fingers with the two LA1 fingers inside a grounded guard ring, with
 Rf as a straight bar beneath. The output row holds LA2, then LA3 with the replica in its
 middle, and Rf2 beneath. Each row ends in a dummy gate at each side. rx_out leaves at the far
-end, away from rx_in and tia_out. In the CI run of commit 918d08b the coupling bench found
+end, away from rx_in and tia_out. In the CI run of commit 383aadb the coupling bench found
 no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
 ![rx_core layout](doc/rx_core_layout.png)

@@ -53,6 +53,14 @@ function output ports and array task ports are refused. The logic bench uses cha
 codes, a small field parser, static tasks and module-level arrays, and reads its vectors
 with $fscanf, which brought the bench from 1.2 s to 0.5 s.
 
+**Yield drawn from independent bit weights.** The first `make yield` drew each bit weight of
+the DAC on its own, with the sigma seen over the 40 samples. That gave a threshold yield of
+0.978 at ss_cold and a residual sigma of 0.40 uA, against 0.13 uA from the same runs' own
+predictions. Every sink copies one reference, so the weights of a sample move together
+(7% sigma each, 1.3% and less between them). The fit now draws one LSB and each bit's ratio
+to its share of it, and builds the threshold at the reset code from the front end's own
+threshold plus the drawn DAC's current at code 32.
+
 **A const plot has no scale.** wrdata from the const plot failed because that plot's scale is
 one value long. The dac and model benches give it a code vector as its scale first.
 
