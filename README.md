@@ -223,6 +223,7 @@ Ten of the 120 calibration runs took 40.1 to 45.8 s with eight runs at a time, o
 40 s budget. A lone nominal calibration run at ss_hot on the idle machine took 29.0 s
 (`signoff sim signoff/nahrix.toml calibration --corner ss_hot --samples 0 -j 1`).
 
-`make test` on two cores was last timed on commit 8d394d4, in a clean clone under
-`taskset -c 0,1`: 44 min 18 s, builds and pytest included. The model bench and the flow
-have been added since.
+`make test` of commit a2ff097, run in a clean clone under `taskset -c 0,1` so that signoff
+and ngspice had two cores, took 51 min 21 s, builds and pytest included, and ended in
+SIGNOFF PASS for both configurations. Its spec check took 49 min 3 s and its four faults
+95 s.
