@@ -77,9 +77,14 @@ def decision_noise_ua(p):
 
 # Search
 
-def decide(p, code, light_ua):
-    """Comparator decision with the half step off: 1 while the filtered rx_out stays above vref."""
-    return int(light_ua - threshold_ua(p, code, half=False) > offset_ua(p))
+def margin_ua(p, code, light_ua):
+    """Light above the comparator's threshold at a trial code, with the half step off."""
+    return light_ua - threshold_ua(p, code, half=False) - offset_ua(p)
+
+
+def decide(p, code, light_ua, noise_ua=0.0):
+    """Comparator decision: 1 while the filtered rx_out stays above vref."""
+    return int(margin_ua(p, code, light_ua) + noise_ua > 0)
 
 
 def search(p, light_ua=None, decide_function=None):
@@ -94,7 +99,7 @@ def search(p, light_ua=None, decide_function=None):
     code = RESET_CODE
     margins = []
     for bit in range(BITS - 1, -1, -1):
-        margins.append(light - threshold_ua(p, code, half=False) - offset_ua(p))
+        margins.append(margin_ua(p, code, light))
         keep = decide_function(code)
         code = (code & ~(1 << bit)) | (keep << bit)
         if bit > 0:
@@ -141,16 +146,23 @@ def log10_bit_error_rate(residual, noise_na, swing_ua):
 
 # DAC linearity
 
-def dac_steps(p):
-    return np.diff(np.array(p.dac_ua))
+def linearity(current):
+    """Return the mean step and the DNL of each step in LSB of a transfer sampled at every code."""
+    current = np.asarray(current, dtype=float)
+    if len(current) < 3:
+        raise ValueError(f"{len(current)} codes, at least 3 needed")
+    lsb = (current[-1] - current[0]) / (len(current) - 1)
+    if lsb == 0:
+        raise ValueError("the transfer has no span")
+    return float(lsb), np.diff(current) / lsb - 1
 
 
 def dac_lsb_ua(p):
-    return (p.dac_ua[-1] - p.dac_ua[0]) / (CODES - 1)
+    return linearity(p.dac_ua)[0]
 
 
 def dac_dnl_lsb(p):
-    return dac_steps(p) / dac_lsb_ua(p) - 1.0
+    return linearity(p.dac_ua)[1]
 
 
 def residual_worst_lsb(p, points=2001):
@@ -252,8 +264,7 @@ def vector_cases(seed=2027, count=200):
 
     # Large carry error and a non-monotonic step at the MSB
     for error in (-0.6, 0.6):
-        dac = list(p.dac_ua)
-        dac = [value + (error if c >= 32 else 0.0) for c, value in enumerate(dac)]
+        dac = [value + (error if c >= 32 else 0.0) for c, value in enumerate(p.dac_ua)]
         q = Parameters(dac_ua=dac, half_ua=p.half_ua, threshold_reset_ua=p.threshold_reset_ua,
                        offset_mv=0.0, gain_kohm=90.0, noise_na=90.0, comparator_noise_uv=170.0)
         for light in (14.8, 15.0, 15.2, 15.5):

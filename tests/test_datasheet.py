@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import plots  # noqa: E402
 from datasheet import (DatasheetError, model_section, read_summary, read_values, result_rows,  # noqa: E402
                        run_record, worst)
+from nahrix import model  # noqa: E402
 from nahrix.prbs import prbs7  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -78,15 +79,15 @@ def test_dac_linearity():
     print("DNL of a transfer with one wide step")
     current = np.arange(64) * 0.5e-6 + 2e-6
     current[32:] += 0.3e-6
-    lsb, dnl = plots.dac_linearity(current)
+    lsb, dnl = model.linearity(current)
     assert lsb == pytest.approx(31.8e-6 / 63)
     assert dnl[31] == pytest.approx(0.8e-6 / lsb - 1)
     assert dnl[0] == pytest.approx(0.5e-6 / lsb - 1)
     assert np.sum(dnl) == pytest.approx(0, abs=1e-12)
-    _, ideal = plots.dac_linearity(np.arange(64) * 0.5e-6)
+    _, ideal = model.linearity(np.arange(64) * 0.5e-6)
     assert np.allclose(ideal, 0)
     with pytest.raises(ValueError):
-        plots.dac_linearity(np.full(64, 1e-6))
+        model.linearity(np.full(64, 1e-6))
 
 
 def test_worst_in_both_orders():

@@ -6,13 +6,13 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from nahrix.config import load_config  # noqa: E402
 from nahrix.revision import revision  # noqa: E402
 
 CONFIG = Path("signoff/crossings.toml")
@@ -23,16 +23,6 @@ DEFAULT_JOBS = 3
 TIMEOUT_S = 1800
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 CELL_TITLE = re.compile(r"^\* ([A-Za-z_]\w*)(?:, (.+))?$")
-
-
-def load_config(path):
-    """Return the corners of one file and the rows of it and everything it includes."""
-    data = tomllib.loads((ROOT / path).read_text())
-    rows = {row["name"]: row for row in data.get("spec", [])}
-    includes = data.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        rows.update(load_config(Path(included))[1])
-    return data.get("corner", []), rows
 
 
 def describe(corner):
@@ -196,7 +186,7 @@ def main():
     benches = [name for name in arguments.benches.split(",") if name]
 
     # Read the crossings and the rows they judge
-    corners, specifications = load_config(CONFIG)
+    corners, specifications = load_config(ROOT, CONFIG)
     if not corners:
         print(f"crossings: {CONFIG} defines no corner", file=sys.stderr)
         return 2

@@ -24,6 +24,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import plots  # noqa: E402
+from nahrix import model  # noqa: E402
+from nahrix.config import load_config  # noqa: E402
 from nahrix.revision import revision  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
@@ -85,21 +87,12 @@ RECEIVER = load_receiver_post()
 
 # Limits and results
 
-def load_config(path):
-    """Return the spec rows and benches of a configuration and of everything it includes."""
+def load_rows(path):
+    """Return the spec rows of a configuration and of everything it includes."""
     try:
-        data = tomllib.loads((ROOT / path).read_text())
+        return load_config(ROOT, path)[1]
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from None
-    rows, benches = {}, {}
-    includes = data.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        more_rows, more_benches = load_config(Path(included))
-        rows.update(more_rows)
-        benches.update(more_benches)
-    rows.update({row["name"]: row for row in data.get("spec", [])})
-    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
-    return rows, benches
 
 
 def read_values(path):
@@ -243,7 +236,7 @@ def source_text(row, netlist, extracted):
 
 def result_rows(config, run, pending):
     """Return one table line for each spec row of a configuration."""
-    rows, _ = load_config(CONFIGS[config])
+    rows = load_rows(CONFIGS[config])
     values = read_values(run["values"])
     lines = []
     for name, row in rows.items():
@@ -430,7 +423,7 @@ def figure_dac(tree):
     record, _ = read_record(simulation, "dac.dat", ["ioff", "ion"])
     if len(record["time"]) != 64:
         raise DatasheetError(f"dac.dat of {simulation.name} holds {len(record['time'])} codes, not 64")
-    lsb, dnl = plots.dac_linearity(record["ioff"])
+    lsb, dnl = model.linearity(record["ioff"])
     worst_step = int(abs(dnl).argmax())
     text = caption(f"DAC sink current at tt against code, with the half step off and on, and the DNL of each "
                    f"step against the mean step of {lsb * 1e6:.3f} uA. The largest DNL is {dnl[worst_step]:+.3f} "
@@ -668,8 +661,7 @@ def write_document(records, results, summary, summary_path, figures, tree):
 
 
 def load_corners():
-    data = tomllib.loads((ROOT / "signoff" / "nahrix.limits.toml").read_text())
-    return data.get("corner", [])
+    return load_config(ROOT, "signoff/nahrix.limits.toml")[0]
 
 
 def corner_vdd(name):

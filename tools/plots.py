@@ -9,7 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from nahrix.wave import circular_mean, threshold_crossings  # noqa: E402
+from nahrix.jitter import crossing_phases  # noqa: E402
+from nahrix.wave import circular_mean  # noqa: E402
 
 SIZE_IN = (6.4, 4.0)
 DPI = 100
@@ -20,10 +21,10 @@ CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_cold_low_r": "tab:cy
 
 def crossing_phase(t, v, vth, start, ui, count):
     """Return the mean phase of the threshold crossings after start, in UI within [0, 1)."""
-    crossings = threshold_crossings(t, v, vth, start, start + count * ui)
-    if len(crossings) == 0:
+    phases = crossing_phases(t, v, vth, start, ui, count)
+    if len(phases) == 0:
         raise ValueError("no threshold crossing in the scored window")
-    return circular_mean((crossings - start) / ui)
+    return circular_mean(phases)
 
 
 def eye_traces(t, v, start, ui, count, phase):
@@ -63,17 +64,6 @@ def code_numbers(columns, level):
     for column in columns:
         code = 2 * code + (np.asarray(column, dtype=float) > level)
     return code
-
-
-def dac_linearity(current):
-    """Return the mean step and the DNL of each step in LSB of a transfer sampled at every code."""
-    current = np.asarray(current, dtype=float)
-    if len(current) < 3:
-        raise ValueError(f"{len(current)} codes, at least 3 needed")
-    lsb = (current[-1] - current[0]) / (len(current) - 1)
-    if lsb == 0:
-        raise ValueError("the transfer has no span")
-    return float(lsb), np.diff(current) / lsb - 1
 
 
 def settled_fraction(values):

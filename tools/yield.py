@@ -59,27 +59,23 @@ def bit_weights(p):
     return [p.dac_ua[1 << bit] - p.dac_ua[0] for bit in range(model.BITS)]
 
 
-def lsb_ua(p):
-    return (p.dac_ua[-1] - p.dac_ua[0]) / (model.CODES - 1)
-
-
 def fit(records):
     """Mean and sigma of each block figure over the mismatch runs."""
     def stats(values):
         values = np.array(values, dtype=float)
         return float(values.mean()), float(values.std(ddof=1))
 
-    ratios = np.array([[weight / (2 ** bit * lsb_ua(p)) for bit, weight in enumerate(bit_weights(p))]
-                       for p in records])
+    ratios = np.array([[weight / (2 ** bit * model.dac_lsb_ua(p))
+                        for bit, weight in enumerate(bit_weights(p))] for p in records])
     return {
-        "lsb_ua": stats([lsb_ua(p) for p in records]),
+        "lsb_ua": stats([model.dac_lsb_ua(p) for p in records]),
         "front_threshold_ua": stats([p.threshold_reset_ua - p.dac_ua[model.RESET_CODE] for p in records]),
         "offset_mv": stats([p.offset_mv for p in records]),
         "gain_kohm": stats([p.gain_kohm for p in records]),
         "noise_na": stats([p.noise_na for p in records]),
         "comparator_noise_uv": stats([p.comparator_noise_uv for p in records]),
-        "zero_lsb": stats([p.dac_ua[0] / lsb_ua(p) for p in records]),
-        "half_lsb": stats([p.half_ua / lsb_ua(p) for p in records]),
+        "zero_lsb": stats([p.dac_ua[0] / model.dac_lsb_ua(p) for p in records]),
+        "half_lsb": stats([p.half_ua / model.dac_lsb_ua(p) for p in records]),
         "bit_ratio": [stats(ratios[:, bit]) for bit in range(model.BITS)],
     }
 
@@ -106,8 +102,7 @@ def draw(distribution, rng):
 def calibrate(p, rng):
     """Model search with the comparator's noise drawn at each decision."""
     sigma = model.decision_noise_ua(p)
-    noisy = lambda code: int(p.mean_ua - model.threshold_ua(p, code, half=False) - model.offset_ua(p)
-                             + rng.normal(0.0, sigma) > 0)
+    noisy = lambda code: model.decide(p, code, p.mean_ua, rng.normal(0.0, sigma))
     code, _ = model.search(p, decide_function=noisy)
     return code, model.residual_ua(p, code)
 
