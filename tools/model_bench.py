@@ -60,7 +60,7 @@ def run_ngspice(folder, deck, finished):
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
     lines = text.splitlines() + errors_log.read_text(errors="replace").splitlines()
     failures = [line for line in lines if "error" in line.lower()
-                or line.lower().startswith(("model blocks:", "model calibration:", "model noise:"))]
+                or line.lower().startswith(("model blocks:", "model calibration:"))]
     if failures:
         raise BenchError(f"{deck.name}: {failures[0].strip()}")
     if finished not in text:
@@ -140,9 +140,9 @@ def main():
 
     # Measure the receiver noise at the predicted code with the half step on
     noise = write_deck(folder, "model_noise.sp", "calibration model: receiver noise", header, netlist,
-                       site + [ROOT / "benches" / "model_noise.inc"], f"model_code={code} model_half=1")
-    parameters.noise_na = read_figures(run_ngspice(folder, noise, "model noise finished"),
-                                       ("noise_na",), noise.name)["noise_na"]
+                       site + [ROOT / "benches" / "noise_control.inc"], f"model_code={code} model_half=1")
+    parameters.noise_na = read_figures(run_ngspice(folder, noise, "in_rms_na = "),
+                                       ("in_rms_na",), noise.name)["in_rms_na"]
 
     # Compare with the transistors
     model.write_record(parameters, folder / "model_record.json")
