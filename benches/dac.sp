@@ -18,16 +18,16 @@ vb0 b0 0 0
 vhalf half 0 0
 
 * DAC into the TIA input through the sense source
-xdac out b5 b4 b3 b2 b1 b0 half vdda 0 cal_dac
+xdac out b5 b4 b3 b2 b1 b0 half pbias pbias nd nd vdda 0 cal_dac
 
 * start Newton near the running reference
 * Without these every operating point falls back to gmin stepping, which takes ten times as long.
 * va and vb run from 0.75 V hot to 0.94 V cold. At their tt level of 0.87 V some mismatch draws at
 * 0 C still fell back, so they start at 0.9 V.
-.nodeset v(xdac.pbias)={vdd-1.1} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
+.nodeset v(pbias)={vdd-1.1} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
 .nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-1.26}
 .nodeset v(xdac.xref.tail)=0.14 v(xdac.xref.nt)=0.95 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.3 v(xdac.xn)=0.45
-.nodeset v(xdac.nd)=0.77
+.nodeset v(nd)=0.77
 
 vsense rx_in out 0
 

@@ -3,9 +3,9 @@
 * unit sink cell
 .subckt cal_dac_unit d g vss
 * 7.2 um2 of gate at W/L 0.05, which sets the overdrive and the compliance
-* A shorter unit lands faster, because the bias loop below cannot cross over much above gm/Cdg of
-* its sink, which scales with 1/L^2. Over 40 mismatch runs the largest step reaches 0.68 uA at
-* ff_cold and 0.73 uA at ss_cold_low_r, so the area must not shrink further.
+* The units' own mismatch sets the binary carries: over 40 mismatch runs the largest step is
+* 1.29 times the mean step at ff_cold and ss_cold_low_r. Larger units load nbias and cost the
+* bias loop its phase margin (12 um2 gave 16 deg at ff_cold).
 xm d g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends
 
@@ -36,8 +36,13 @@ x2 d g vss cal_dac_u16
 
 * PMOS mirror unit, one reference branch current
 .subckt cal_dac_pu d g vdd
-* W/L of 20 keeps Vsg near 1.1 V at ss_cold, so the amplifier output stays above its tail
-xm d g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L of 20 keeps Vsg near 1.17 V at ss_cold, so the amplifier output stays above its tail
+xm d g s vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* source resistor of about 17 kohm, 0.11 V at ss_cold
+* It lowers the unit's effective gm/ID from about 15 to 6, so a threshold mismatch moves the copied
+* current 2.6 times less. The mirror carried 45% of the step's spread without it. The resistor's
+* own mismatch adds about 0.3% a unit.
+xrs vdd s vdd sky130_fd_pr__res_high_po w=0.69 l=31
 .ends
 
 * input driver and cascode gate switch
@@ -51,9 +56,9 @@ xns gate inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 .ends
 
 * bandgap current reference
-.subckt cal_dac_ref pbias vdd vss
+.subckt cal_dac_ref drive pbias vdd vss
 
-* two equal branches of about 7.7 uA at tt
+* two equal branches of about 7.5 uA at tt
 xpa va pbias vdd cal_dac_pu
 xpb vb pbias vdd cal_dac_pu
 
@@ -87,19 +92,27 @@ xrbase vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * error amplifier, vb on the diode side so that a high vb raises pbias
 * The tail bias does not come from pbias: a tail that grows as pbias falls starves the loads and latches the loop.
-* long PMOS with its gate on vss; its current follows the supply and only sets the loop speed
-* W=4 gives about 6.6 uA of tail at ss_hot. W=6 landed the DAC current 20 ns later at ss_cold.
-xpt nt vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* resistor-fed tail diode, 5.9 uA at ss_hot to 14.8 uA at ff_cold
+* With the PMOS tail of the first cut (gate on vss, current following the supply) the degenerated
+* loads left either 48 deg at ff_cold or a 110 ns start-up at ss_hot, whatever capacitance was put
+* on pbias. The resistor's current moves less (55.7 deg at ff_cold, 90 ns start-up at ss_hot).
+xrt vdd nt vss sky130_fd_pr__res_high_po w=0.35 l=70
 * tail diode and tail, equal size
 xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 um2 pair keeps va and vb light so that they follow the start-up; offset about 2 mV (1 sigma)
-xin1 ld vb tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 pbias va tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L=1 loads put the mirror pole at ld four times higher than L=2; with L=2 loads and this tail
-* the reference rings for over 700 ns at ff_cold
-xld1 ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xld2 pbias ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 um2 pair, 0.84 mV of threshold sigma a device; va and vb stay light enough to follow the start-up
+* At 8 um2 it carried 13% of the step's spread.
+xin1 ld vb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2 drive va tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* degenerated lvt loads
+* The loads carried 41% of the step's spread. Their source resistors (36 kohm, 0.16 V at ss_cold)
+* lower their gm/ID from about 10 to 4, and the low threshold pays for that drop, since ld had no
+* headroom left with pfet_01v8. Longer loads or 67 kohm moved the mirror pole at ld below the loop
+* crossover (L=2 rang for over 700 ns at ff_cold, 67 kohm left 43 deg).
+xld1 ld ld sl1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl1 vdd sl1 vdd sky130_fd_pr__res_high_po w=0.35 l=33
+xld2 drive ld sl2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl2 vdd sl2 vdd sky130_fd_pr__res_high_po w=0.35 l=33
 
 * start-up: st pulls pbias down while vb is below about 0.6 V, where the amplifier input is cut off
 * vb falls faster than va when the nodes start at vdd, so the start-up engages sooner.
@@ -108,13 +121,13 @@ xsu st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps
 * short sensor, fully on at the lowest running vb (0.75 V at ss_hot)
 xsv st vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W=1 L=1 pulls pbias off vdd in about 20 ns at ss_hot; st is low once vb runs
-xsj pbias st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsj drive st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slew aid: pulls pbias up while va sits far above its running level, as it does when pbias
 * starts low
 * Low threshold, so that it still helps at ss_cold, where pbias runs lowest. In operation it
 * leaks up to 8 nA (ss_cold_low_r), which lowers the reference by 0.3%.
-xpu vdd va pbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpu vdd va drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * va hold-up
 * About 50 fF on va makes it fall no faster than vb, whose ve2 sits on eight pnps, when pbias
@@ -125,21 +138,27 @@ xcva va vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * wire loads, met1 at about 0.1 fF/um
 * pbias along the mirror row, 60 um
 cw_pbias pbias vss 6f
+
 * amplifier and start-up nets, 10 um each
 cw_ld ld vss 1f
 cw_st st vss 1f
 .ends
 
-.subckt cal_dac out b5 b4 b3 b2 b1 b0 half vdd vss
-xref pbias vdd vss cal_dac_ref
+.subckt cal_dac out b5 b4 b3 b2 b1 b0 half pbias_drv pbias nd_drv nd vdd vss
+xref pbias_drv pbias vdd vss cal_dac_ref
 
 * bias loop
-* A follower drives nbias from the drain of a 16-unit bias sink, so the sink carries one mirror
+* A follower drives nbias from the drain of a 17-unit bias sink, so the sink carries one mirror
 * unit and the 3.6 pF of sink gate no longer hangs on a diode of long devices.
-xpn nd pbias vdd cal_dac_pu
+* 17 units, not 16, lower the step by 6%, so that the largest step over mismatch stays within
+* 0.65 uA at ff_cold and ss_cold_low_r while the smallest nominal step (0.38 uA at ss_cold) still
+* reaches 25 uA by code 59.
+xpn nd_drv pbias vdd cal_dac_pu
 * cascode at the bit density
-xcn nd vcasc xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn nd_drv vcasc xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xun xn nbias vss cal_dac_u16
+xun17 xn nbias vss cal_dac_unit
+
 * native pull-up: nd sits within 0.15 V of nbias, which leaves the PMOS mirror its headroom at 1.62 V
 xfn vdd nd nbias vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * pull-down from vdd; it conducts well only while nd is far below nbias
@@ -151,10 +170,20 @@ xfp vss nd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 * A resistor, not a mirror: a short NMOS sink of about the same current raised the input noise at tt
 * from 96 to 119 nA. The resistor also helps to pull nbias down from vdd.
 xrq nbias vss vss sky130_fd_pr__res_high_po w=1.41 l=28
-* 390 fF on nd sets the loop crossover at 11 MHz with 60 deg at ss_hot, 24 MHz with 48 deg at ff_cold
-* The bias sink's drain charge follows its gate, which feeds nbias back into nd in phase. With less
-* capacitance that path wins and the loop rings; a series resistor for a zero makes it worse.
-xcz nd vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 650 fF on nd gives 63.6 deg and 9.2 dB at ff_cold, where 390 fF gave 49.5 deg and 5.6 dB
+* The loop's phase reaches -180 deg near 70 MHz, where the follower's pole and the bias sink's
+* gate-to-drain feedthrough meet, so the crossover must stay well below it. The bias sink's drain
+* charge follows its gate, which feeds nbias back into nd in phase; a series resistor for a zero
+* makes that worse.
+xcz nd_drv vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* nd start-up
+* The larger capacitor on nd took 78 ns to charge from one mirror unit after a start from 0 V
+* (ss_cold), so kick pulls nd up while nbias sits low. Its sensor turns it off at about 0.5 V of
+* nbias, far below the running level of 0.83 to 0.85 V.
+xku kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkv kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkj vdd kick nd_drv vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
 * a whole mirror unit, for a faster vcasc
@@ -180,9 +209,13 @@ cw_g3 g3 vss 2f
 cw_g4 g4 vss 2f
 cw_g5 g5 vss 2f
 
-* fixed sink, 4 units, always on; cascode at the bit density
-xc4 out vcasc x4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* fixed sink, 7 units, always on; cascode at the bit density
+* With the lower step, 7 units keep both nominal span ends at least two codes inside the range:
+* 5 uA at code 3.0 (ff_cold) and 25 uA at code 58.5 (ss_cold).
+xc4 out vcasc x4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xu4 x4 nbias vss cal_dac_u4
+xu4b2 x4 nbias vss cal_dac_u2
+xu4b1 x4 nbias vss cal_dac_unit
 
 * half-unit sink, two units in series; cascode at the bit density
 xsh half gh vcasc vdd vss cal_dac_switch

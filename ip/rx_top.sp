@@ -5,7 +5,8 @@
 * these ports; rx_top closes them.
 .subckt rx_open rx_in tia_fb tia_out la_mid la_fb rx_out dac_out cmp_in clk cmp b5 b4 b3 b2 b1 b0 done vdd vss
 xcore rx_in tia_fb tia_out la_mid la_fb rx_out vref vdd vss rx_core
-xdac dac_out b5 b4 b3 b2 b1 b0 done vdd vss cal_dac
+* DAC with its two loops strapped
+xdac dac_out b5 b4 b3 b2 b1 b0 done dac_pbias dac_pbias dac_nd dac_nd vdd vss cal_dac
 xclk clk clkb vdd vss clk_buf
 xcmp cmp_in vref clkb cmp vdd vss cal_comp
 

@@ -66,6 +66,11 @@ def pre_error_ua(p):
     return p.threshold_reset_ua - p.mean_ua
 
 
+def front_end_offset_ua(p):
+    """Front end's own threshold with the DAC's current at the reset code taken out."""
+    return p.threshold_reset_ua - p.dac_ua[RESET_CODE]
+
+
 def offset_ua(p):
     """Comparator offset referred to rx_in through the chain's DC gain (mV over kohm is uA)."""
     return p.offset_mv / p.gain_kohm

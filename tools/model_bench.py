@@ -159,6 +159,7 @@ def main():
     print(f"residual_ua = {prediction['residual_ua']:.6g}")
     print(f"residual_worst_lsb = {model.residual_worst_lsb(parameters):.6g}")
     print(f"offset_ua = {prediction['offset_ua']:.6g}")
+    print(f"fe_offset_ua = {model.front_end_offset_ua(parameters):.6g}")
     print(f"margin_ua = {prediction['margin_ua']:.6g}")
     print(f"lsb_ua = {prediction['lsb_ua']:.6g}")
     print(f"half_lsb = {parameters.half_ua / prediction['lsb_ua']:.6g}")
