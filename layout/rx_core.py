@@ -30,6 +30,14 @@ STRAP = 0.3
 RES_Y = -2.555
 RING_GAP = 0.45
 
+# Five dummy gates at each row end keep every matched gate at least 3 um from the diffusion edge,
+# because the kit's length-of-diffusion stress (SA and SB) moves the threshold inside that and
+# Magic's extraction writes neither distance.
+DUMMIES = 5
+HALF_PITCH = PITCH / 2
+ROW_END = 0.145 + DUMMIES * HALF_PITCH
+MIN_EDGE_DISTANCE = 3.0
+
 cell = gdstk.Cell("rx_core")
 
 
@@ -68,11 +76,19 @@ def label(text, layer, x, y):
 
 
 def finger(xc, gate_track, drain_track):
-    """One rx_inv, two gates each side of a shared drain, n below and p above."""
+    """One rx_inv, two gates each side of a shared drain, n below and p above.
+
+    Returns the x spans of its n and p gates.
+    """
     # join the gates with a contacted bar
+    gates = {"n": [], "p": []}
     for side in (-1, 1):
-        box("poly", xc + side * 0.145, N_ROW[0] - 0.13, xc + side * 0.295, GATE_BAR[0])
-        box("poly", xc + side * 0.145, GATE_BAR[1], xc + side * 0.495, P_ROW[1] + 0.13)
+        n_gate = sorted((xc + side * 0.145, xc + side * 0.295))
+        p_gate = sorted((xc + side * 0.145, xc + side * 0.495))
+        box("poly", n_gate[0], N_ROW[0] - 0.13, n_gate[1], GATE_BAR[0])
+        box("poly", p_gate[0], GATE_BAR[1], p_gate[1], P_ROW[1] + 0.13)
+        gates["n"].append(tuple(n_gate))
+        gates["p"].append(tuple(p_gate))
     box("poly", xc - 0.495, GATE_BAR[0], xc + 0.495, GATE_BAR[1])
     box("licon", xc - 0.085, 1.28, xc + 0.085, 1.45)
     box("li", xc - 0.165, 1.28, xc + 0.57, 1.45)
@@ -93,6 +109,7 @@ def finger(xc, gate_track, drain_track):
     top = TRACKS["top"] + 0.16 if drain_track == "top" else P_ROW[1] - 0.04
     box("met1", xc - 0.13, 0.14, xc + 0.13, top)
     via(xc, TRACKS[drain_track])
+    return gates
 
 
 def source(x):
@@ -103,21 +120,28 @@ def source(x):
     box("li", x - 0.085, P_ROW[0] + 0.065, x + 0.085, VDD_TAP[1])
 
 
-def dummy(edge, outward):
-    # tie the gate and both sides of the dummy to the rails
-    n_gate = edge + outward * 0.42
-    p_gate = edge + outward * 0.32
-    end = edge + outward * 0.64
-    box("poly", n_gate - 0.075, -0.44, n_gate + 0.075, N_ROW[1] + 0.13)
-    box("poly", n_gate - 0.135, -0.44, n_gate + 0.135, -0.11)
-    box("licon", n_gate - 0.085, -0.36, n_gate + 0.085, -0.19)
-    box("npc", n_gate - 0.185, -0.46, n_gate + 0.185, -0.09)
-    box("poly", p_gate - 0.175, P_ROW[0] - 0.13, p_gate + 0.175, 5.99)
-    box("licon", p_gate - 0.085, 5.74, p_gate + 0.085, 5.91)
-    box("npc", p_gate - 0.185, 5.64, p_gate + 0.185, 6.01)
-    source(end)
+def dummies(edge, outward):
+    # tie every dummy's gate and both its sides to the rails
+    for index in range(DUMMIES):
+        base = edge + outward * index * HALF_PITCH
+        n_gate = base + outward * 0.42
+        p_gate = base + outward * 0.32
+        box("poly", n_gate - 0.075, -0.44, n_gate + 0.075, N_ROW[1] + 0.13)
+        box("poly", n_gate - 0.135, -0.44, n_gate + 0.135, -0.11)
+        box("licon", n_gate - 0.085, -0.36, n_gate + 0.085, -0.19)
+        box("poly", p_gate - 0.175, P_ROW[0] - 0.13, p_gate + 0.175, 5.99)
+        box("licon", p_gate - 0.085, 5.74, p_gate + 0.085, 5.91)
+        source(base + outward * HALF_PITCH)
+
+    # cover the gate contacts with one npc strip each, and join the ties in li
+    first = edge + outward * 0.42
+    last = edge + outward * ((DUMMIES - 1) * HALF_PITCH + 0.42)
+    box("npc", first - outward * 0.185, -0.46, last + outward * 0.185, -0.09)
+    first = edge + outward * 0.32
+    last = edge + outward * ((DUMMIES - 1) * HALF_PITCH + 0.32)
+    box("npc", first - outward * 0.185, 5.64, last + outward * 0.185, 6.01)
     inner = edge - outward * 0.085
-    outer = end + outward * 0.085
+    outer = edge + outward * (DUMMIES * HALF_PITCH + 0.085)
     box("li", inner, VSS_TAP[0], outer, -0.11)
     box("li", inner, P_ROW[1] - 0.065, outer, VDD_TAP[1])
 
@@ -130,9 +154,13 @@ def tap_row(kind, x0, x1, y0, y1):
 
 
 def device_row(start, stages):
+    """Draw one row of fingers with dummies at both ends.
+
+    Returns the diffusion's ends and the smallest distance from a finger's gate to them.
+    """
     count = len(stages)
     end = start + count * PITCH
-    left, right = start - 0.785, end + 0.785
+    left, right = start - ROW_END, end + ROW_END
     box("diff", left, N_ROW[0], right, N_ROW[1])
     box("diff", left, P_ROW[0], right, P_ROW[1])
     box("nsdm", left - 0.125, N_ROW[0] - 0.125, right + 0.125, N_ROW[1] + 0.125)
@@ -141,17 +169,20 @@ def device_row(start, stages):
     box("nwell", left - 0.18, P_ROW[0] - 0.18, right + 0.18, VDD_TAP[1] + 0.18)
     box("npc", start + 0.1, GATE_BAR[0] - 0.02, end - 0.1, GATE_BAR[1] + 0.02)
 
+    distances = []
     for index, (gate_track, drain_track) in enumerate(stages):
-        finger(start + (index + 0.5) * PITCH, gate_track, drain_track)
+        gates = finger(start + (index + 0.5) * PITCH, gate_track, drain_track)
+        for x0, x1 in gates["n"] + gates["p"]:
+            distances.append(min(x0 - left, right - x1))
     for index in range(count + 1):
         source(start + index * PITCH)
-    dummy(start, -1)
-    dummy(end, 1)
+    dummies(start, -1)
+    dummies(end, 1)
 
     # add the rail taps
     tap_row("p", left, right, *VSS_TAP)
     tap_row("n", left, right, *VDD_TAP)
-    return left, right
+    return left, right, min(distances)
 
 
 def resistor(x0, length):
@@ -208,10 +239,10 @@ def main():
     tia, la1 = (1, 0), (0, "top")
     input_stages = [la1 if index in (3, 8) else tia for index in range(12)]
     start1 = 0.0
-    left1, right1 = device_row(start1, input_stages)
+    left1, right1, edge1 = device_row(start1, input_stages)
 
     # lay Rf under the input row
-    (rf_fb, rf_out), rf_end = resistor(left1 - 0.6, 14.0)
+    (rf_fb, rf_out), rf_end = resistor(start1 - 1.385, 14.0)
     rf_riser = rf_out + 0.6
     riser(rf_riser)
 
@@ -227,11 +258,12 @@ def main():
     print("drawing the output row, LA2, LA3 and the replica with Rf2")
     la2, la3, rep = (1, 0), (0, "top"), (1, 1)
     output_stages = [la2] * 4 + [la3] * 4 + [rep] + [la3] * 4
-    start2 = ring_right + RING_GAP + 0.18 + 0.785 + 0.15
-    left2, right2 = device_row(start2, output_stages)
+    start2 = ring_right + RING_GAP + 0.18 + ROW_END + 0.15
+    end2 = start2 + len(output_stages) * PITCH
+    left2, right2, edge2 = device_row(start2, output_stages)
 
     # lay Rf2 under the output row
-    (rf2_out, rf2_fb), _ = resistor(left2 - 0.1, 8.4)
+    (rf2_out, rf2_fb), _ = resistor(start2 - 0.885, 8.4)
     rf2_riser = rf2_out - 0.6
     riser(rf2_riser)
 
@@ -247,7 +279,7 @@ def main():
         return start + (index + 0.5) * PITCH
 
     strap(centre(start1, 0) - 0.2, rf_riser + 0.15, 0)
-    strap(left1 + 0.2, centre(start1, 11) + 0.7, 1)
+    strap(start1 - 0.585, centre(start1, 11) + 0.7, 1)
     # Take la_mid out of the guard ring on met2 over its tap, the only signal that leaves the
     # ring, and drop it to track 1 before the rx_out strap starts on the top track.
     jog = ring_right + 0.3
@@ -255,19 +287,27 @@ def main():
     box("met2", jog - 0.15, TRACKS[1] - STRAP / 2, jog + 0.15, TRACKS["top"] + STRAP / 2)
     strap(jog - 0.15, centre(start2, 3) + 0.7, 1)
     strap(rf2_riser - 0.15, centre(start2, 12) + 0.7, 0)
-    strap(centre(start2, 4) - 0.2, right2 - 0.2, "top")
-    strap(centre(start2, 8) - 0.2, right2 - 0.2, 1)
+    strap(centre(start2, 4) - 0.2, end2 + 0.585, "top")
+    strap(centre(start2, 8) - 0.2, end2 + 0.585, 1)
 
     # label the ports
-    label("rx_in", "met2", left1 + 0.4, TRACKS[1])
+    label("rx_in", "met2", start1 - 0.385, TRACKS[1])
     label("tia_fb", "met1", rf_fb, RES_Y)
     label("tia_out", "met2", centre(start1, 0), TRACKS[0])
     label("la_mid", "met2", jog, TRACKS["top"])
     label("la_fb", "met1", rf2_fb, RES_Y)
-    label("rx_out", "met2", right2 - 0.4, TRACKS["top"])
-    label("vref", "met2", right2 - 0.4, TRACKS[1])
+    label("rx_out", "met2", end2 + 0.385, TRACKS["top"])
+    label("vref", "met2", end2 + 0.385, TRACKS[1])
     label("vdd", "met1", ring_left + 0.5, sum(VDD_RAIL) / 2)
     label("vss", "met1", ring_left + 0.5, sum(VSS_RAIL) / 2)
+
+    # check the matched gates against the diffusion edges before writing
+    edge = min(edge1, edge2)
+    print(f"smallest distance from a matched gate to its diffusion edge: {edge:.2f} um")
+    if edge < MIN_EDGE_DISTANCE - 1e-9:
+        print(f"error: a matched gate is under {MIN_EDGE_DISTANCE} um from its diffusion edge",
+              file=sys.stderr)
+        return 1
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)

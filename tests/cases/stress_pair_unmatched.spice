@@ -1,0 +1,5 @@
+* the second device's drain is larger than any drawn one
+.subckt pair in out xpair_n vss
+X0 xpair_n in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.345 ps=1.69 w=1 l=0.15
+X1 out in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.345 ps=1.69 w=1 l=0.15
+.ends

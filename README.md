@@ -80,10 +80,13 @@ and the yield document hold the model's figures and the plots.
 
 ## Layout
 
-rx_core is drawn by layout/rx_core.py in two rows, 39.6 um by 12.3 um. The input row
+rx_core is drawn by layout/rx_core.py in two rows, 49.2 um by 12.3 um. The input row
 interleaves the ten TIA fingers with the two LA1 fingers inside a grounded guard ring, with
 Rf as a straight bar beneath. The output row holds LA2, then LA3 with the replica in its
-middle, and Rf2 beneath. Each row ends in a dummy gate at each side. rx_out leaves at the far
+middle, and Rf2 beneath. Each row ends in five dummy gates at each side, so that every
+receiver gate lies at least 3.49 um from the end of its diffusion, because the extraction
+carries no SA or SB and the kit's stress model would otherwise move the outer thresholds
+unseen. The layout script prints that distance and fails below 3 um. rx_out leaves at the far
 end, away from rx_in and tia_out. In the CI run of commit 383aadb the coupling bench found
 no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
