@@ -24,7 +24,11 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        1.08 uA at ff_cold. A supply-referred reference moves by 2.1 times between ss_hot and
        ff_cold, and a nominal run never shows DNL.
      - A reference that does not follow the supply, a step of 0.48 uA at tt and 0.40 to
-       0.62 uA at every corner, at least 12 um2 of gate a unit, a fixed sink of 4 units.
+       0.62 uA at every corner, a fixed sink of 4 units. Each unit has 7.2 um2 of gate
+       (W 0.6 L 12), not 12 um2, because the unit's gate area is bounded by the nbias loop.
+       The first loop rang with 12.8 um2 units, and later trials of 9.8 and 12.8 um2 units
+       took up to 124 ns to start against the 100 ns limit (design notes, section "Revision:
+       calibration DAC").
      - The dac bench at every corner in CI (dac_step), the mismatch row at ff_cold
        (40 samples), and the balance codes code_low and code_high at every corner. The dac
        bench at the four crossings of `make crossings`, outside CI (the crossings document).

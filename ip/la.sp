@@ -1,8 +1,9 @@
 * limiting amplifier
 
 * first stage, plain and small to load the TIA lightly
-* Two fingers load tia_out with a fifth of the TIA's own gate, and keep the TIA phase margin
-* at 60 deg at ss_cold where three gave 57.
+* Two fingers load tia_out with a fifth of the TIA's own gate. At ss_cold the stability bench
+* reads a TIA phase margin of 71.4 deg on the extracted core, and on the schematic 70.4 deg with
+* two fingers against 66.3 with three.
 .subckt la_in in out vdd vss
 x1 in out vdd vss rx_inv
 x2 in out vdd vss rx_inv
@@ -21,7 +22,7 @@ xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=8.4
 .ends
 
 * output stage, plain
-* Eight fingers drive the sampler, both comparator filters and the rx_out wire.
+* Eight fingers drive the sampler, the comparator's rx_out filter and the rx_out wire.
 .subckt la_out in out vdd vss
 x1 in out vdd vss rx_inv
 x2 in out vdd vss rx_inv
