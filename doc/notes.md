@@ -171,6 +171,128 @@ to 0.725 uA at ss_cold_low_r and 0.529 to 0.683 uA at ff_cold.
 
 ## Revision: layout and benches
 
+**Row ends of rx_core.** Both rows used to end 0.29 um past a single dummy gate, which left
+the outer p gates of the TIA, LA2 and LA3 0.93 um from the end of their diffusion. The kit's
+BSIM4 cards move a device's threshold with SA and SB, its distances to the two ends of its
+diffusion, and Magic's extraction writes neither, so no bench saw the shift. Every row end
+now carries five dummy gates, tied to the rails as before, and the core grew from 39.6 to
+49.2 um wide. layout/rx_core.py prints the smallest distance from a receiver gate to its
+diffusion edge (3.49 um, at the outer p gates) and exits with an error below 3 um. Rf, Rf2
+and the straps keep their places against the fingers. `make layout` then passed with zero
+DRC errors in Magic and KLayout and an LVS match of 102 devices, and the extraction still
+holds no capacitor from rx_out to rx_in, tia_fb or tia_out. The core bench read as follows
+(core_bandwidth in MHz, `signoff run signoff/rx_core.toml`, before the DAC load below).
+
+| layout | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| commit 16a7967, one dummy a row end | 1021.2 | 699.8 | 714.8 | 739.1 | 1191.3 |
+| five dummies a row end | 1022.5 | 700.9 | 715.7 | 740.1 | 1193.4 |
+
+**Null shift from the diffusion ends.** The null at rx_in is the DC photocurrent at which
+rx_out crosses vref, that is, the input current that balances the core. It is found by
+sweeping a current source into rx_in of the extracted core with both feedback straps closed,
+in 1 nA steps. tools/stress_null.py runs as a command bench on the extraction that
+`signoff sim` makes. It measures SA and SB of every gate in the GDS (poly over diffusion),
+pairs each gate with its device in the netlist through the device positions of its own Magic
+extraction, writes a copy of the netlist with sa and sb on each of the 100 receiver devices,
+and sweeps both netlists. Every device has nf=1, so SD does not apply, and the shorted dummies
+are left as they are. The old layout is drawn from the script of commit 16a7967.
+
+| layout | nearest gate to edge | shift at tt | shift at ss_cold_low_r |
+|---|---|---|---|
+| commit 16a7967, one dummy a row end | 0.93 um | 0.356 uA | 0.511 uA |
+| five dummies a row end | 3.49 um | 0.084 uA | 0.124 uA |
+
+Both nulls without sa and sb read 0.000 uA. The run is outside CI. To repeat it, write
+build/scratch/stress_new.toml and build/scratch/stress_old.toml as below and run the
+commands that follow.
+
+```
+# build/scratch/stress_new.toml
+include = "signoff/rx_core.toml"
+
+[[bench]]
+name = "stress"
+command = "python3 tools/stress_null.py --gds build/gds/rx_core.gds"
+cell = "rx_core"
+
+# build/scratch/stress_old.toml
+include = "signoff/rx_core.limits.toml"
+
+[library]
+cells = ["rx_core"]
+schematic = "ip/{cell}.sp"
+layout = "build/scratch/old/build/gds/{cell}.gds"
+
+[[bench]]
+name = "core"
+deck = "benches/core.sp"
+
+[[bench]]
+name = "stress"
+command = "python3 tools/stress_null.py --gds build/scratch/old/build/gds/rx_core.gds"
+cell = "rx_core"
+
+[[cell]]
+name = "rx_core"
+ports = "rx_in tia_fb tia_out la_mid la_fb rx_out vref vdd vss"
+```
+
+```
+make gds
+mkdir -p build/scratch/old/layout
+git show 16a7967:layout/rx_core.py > build/scratch/old/layout/rx_core.py
+python3 build/scratch/old/layout/rx_core.py
+signoff sim build/scratch/stress_new.toml stress --corner tt
+signoff sim build/scratch/stress_new.toml stress --corner ss_cold_low_r
+signoff sim build/scratch/stress_old.toml stress --corner tt
+signoff sim build/scratch/stress_old.toml stress --corner ss_cold_low_r
+```
+
+**DAC output on the core bench.** The core bench loaded rx_in with the 3 fF DAC wire alone,
+while the receiver also hangs the drains of the DAC's output cascodes there.
+benches/core_site.inc now writes out the eight cascodes on the DAC output and their sinks in
+kit devices, at code 32 with the half step on. The fixed sink, bit 5 and the half step
+conduct, and bits 0 to 4 hold their cascode gates low. Two diodes fed by res_high_po from vdd
+set nbias and vcasc near the DAC's own levels at tt (0.857 and 1.322 V, against 0.853 and
+1.311 V in an operating point of cal_dac at code 32 with rx_in held at 0.85 V). The sinks
+then draw 13.1 to 24.0 uA from rx_in, which alone would drive the chain to a rail, so an
+operating point first sets the photodiode's mean current to the sinks' current and the core
+sits at balance, as it does after calibration. The coupling bench includes the same file, so
+the balance is done in the include and not in benches/core.sp. Note that the row's own text
+still describes the photodiode as dark. With the load, core_bandwidth read 1009.7, 694.6,
+710.4, 731.9 and 1176.2 MHz at tt, ss_cold, ss_cold_low_r, ss_hot and ff_cold (limit 450).
+The coupling bench found no capacitor from rx_out to the input nets at any corner, and its
+response leaves 10 dB of chain margin up to 0.373 to 0.834 fF of coupling, against 0.370 to
+0.827 fF without the load.
+
+**Inductive peaking with the kit's coils.** The kit's coils were tried on the ac bench at
+ss_cold, each as a whole coil between its ends with the centre tap open and the substrate
+terminal on vss. The bandwidth fell in every case, on the schematic as on the extracted core.
+
+| coil and place | schematic, MHz | extracted core, MHz |
+|---|---|---|
+| none | 916.1 | 694.6 |
+| sky130_fd_pr__ind_05_220 (two halves of 4.96 nH) in series with Rf | 714.1 | 539.6 |
+| sky130_fd_pr__ind_03_90 (two halves of 0.76 nH) in series with Rf | 787.0 | 629.2 |
+| sky130_fd_pr__ind_05_220 between the photodiode and rx_in | 778.9 | 564.5 |
+
+A coil in series with Rf adds a zero at Rf over L, which for 3.2 kohm and 10 nH lies near
+50 GHz, far above the band, while the coil's 54 to 224 fF of substrate capacitance loads
+the node that it sits on. Peaking near 1 GHz from Rf would take about 500 nH. The trial ran
+on scratch copies under build/scratch/coil that are not kept. ip/rx_top.sp was copied with
+the strap from tia_fb to rx_in replaced by the coil (`xcoil tia_fb rx_in coil_ct vss
+sky130_fd_pr__ind_05_220`, or ind_03_90), and benches/frontend.inc with the photodiode's
+source and 200 fF moved to a node pd_out and the coil from pd_out to rx_in. Copies of
+benches/ac.sp include those files. The configuration build/scratch/coil/coil.toml includes
+signoff/nahrix.toml, adds
+`[spice] include = ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__ind_05_220.model.spice",
+"$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__ind_03_90.model.spice"]`
+and lists the three decks as benches ac_rf_ind_05_220, ac_rf_ind_03_90 and ac_pd_ind_05_220.
+Each ran as `signoff sim build/scratch/coil/coil.toml BENCH --corner ss_cold`, with and
+without `--schematic`, and the plain design as `signoff sim signoff/nahrix.toml ac --corner
+ss_cold`.
+
 **Metal enclosure at the rail ends.** Magic and KLayout flagged met1.4 where the last mcon
 of each tap row sat at the end of the met1 rail. The rails now run 0.2 um past the rows.
 
