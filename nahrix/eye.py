@@ -61,3 +61,20 @@ def mid_eye_errors(t, v, vth, t_first, ui, expected, max_latency):
                          f"(latency {latency} UI)")
     errors = int(np.count_nonzero(decide(t, v, vth, times) != expected))
     return EyeResult(errors, float(offset), latency, len(crossings))
+
+
+def sent_eye_opening(t, v, t_first, ui, sent, offset_ui, latency_ui):
+    """Return the lowest mid-eye level of the sent ones less the highest of the sent zeros.
+
+    The traces are split by the bits that were sent, not by their level, so a closed or
+    inverted eye reads negative.
+    """
+    t = np.asarray(t, dtype=float)
+    sent = np.asarray(sent, dtype=int)
+    if not np.any(sent == 1) or not np.any(sent == 0):
+        raise ValueError("the sent bits hold no one or no zero")
+    times = t_first + (np.arange(len(sent)) + latency_ui + offset_ui) * ui
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError(f"mid-eye times {times[0]:.6g} to {times[-1]:.6g} s lie outside the record")
+    levels = np.interp(times, t, np.asarray(v, dtype=float))
+    return float(levels[sent == 1].min() - levels[sent == 0].max())

@@ -166,3 +166,34 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):
         bench.main()
+
+
+# Figures of the bench
+
+@pytest.mark.parametrize("model_code, cal_code, error", [(29, 31.0, 2), (31, 29.0, 2), (33, 33.0, 0), (0, 63.0, 63)])
+def test_code_error_is_a_distance(model_code, cal_code, error):
+    print(f"code error of model code {model_code} against {cal_code:g}")
+    bench = load_bench()
+    assert bench.code_error(model_code, cal_code) == error
+
+
+@pytest.mark.parametrize("cal_code", [float("nan"), 30.5, 64.0, -1.0, "31"])
+def test_garbled_transistor_code_fails(cal_code):
+    print(f"code error against {cal_code!r}")
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.code_error(31, cal_code)
+
+
+def test_error_rates_at_their_own_swing():
+    # Code 31 leaves -0.25 uA, and 2 uA of noise gives 0.5 (Q(2.625) + Q(2.375)) at 10 uA pp
+    # and 0.5 (Q(5.125) + Q(4.875)) at 20 uA pp.
+    print("predicted error rates at 10 and 20 uA pp")
+    p = linear()
+    p.noise_na = 2000.0
+    prediction = model.predict(p)
+    assert prediction["residual_ua"] == pytest.approx(-0.25)
+    assert prediction["ber_10u"] == pytest.approx(6.5534617e-3, rel=1e-6)
+    assert prediction["log10_ber_10u"] == pytest.approx(-2.1835292, abs=1e-6)
+    assert prediction["ber_20u"] == pytest.approx(3.4640557e-7, rel=1e-6)
+    assert prediction["log10_ber_20u"] == pytest.approx(-6.4604151, abs=1e-6)

@@ -1,6 +1,7 @@
 """Yield draws from the model bench's records"""
 
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
@@ -52,3 +53,79 @@ def test_missing_sample_runs_fail(tmp_path):
     yield_tool = load_yield()
     with pytest.raises(yield_tool.YieldError):
         yield_tool.read_records(tmp_path, "ss_cold")
+
+
+# Known answers of the summary
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return json.loads((CASES / name).read_text())
+
+
+def summary_of(draws, order=1, sign=1, yield_tool=None):
+    yield_tool = yield_tool or load_yield()
+    return yield_tool.summarize([sign * value for value in draws["residuals_ua"][::order]],
+                                draws["log10_ber_20u"][::order], draws["log10_ber_10u"][::order])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_known_answer(order):
+    print(f"summary of eight draws, order {order}")
+    figures = summary_of(case("yield_draws.json"), order)
+    assert figures["threshold_yield"] == pytest.approx(0.75)
+    assert figures["residual_mean_ua"] == pytest.approx(0.075)
+    assert figures["residual_sigma_ua"] == pytest.approx(1.3687847, rel=1e-6)
+    assert figures["residual_worst_ua"] == pytest.approx(-2.1)
+    assert figures["ber_20u"]["log10_worst"] == pytest.approx(-9.0)
+    assert figures["ber_20u"]["worst"] == pytest.approx(1e-9)
+    assert figures["ber_20u"]["log10_median"] == pytest.approx(-13.5)
+    assert figures["ber_20u"]["below_target"] == pytest.approx(0.75)
+    assert figures["ber_10u"]["log10_worst"] == pytest.approx(-3.5)
+    assert figures["ber_10u"]["log10_median"] == pytest.approx(-5.5)
+    assert figures["ber_10u"]["below_target"] == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_residual_keeps_its_sign(order):
+    print(f"worst residual of the draws negated, order {order}")
+    figures = summary_of(case("yield_draws.json"), order, sign=-1)
+    assert figures["residual_worst_ua"] == pytest.approx(2.1)
+    assert figures["threshold_yield"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("name", ["yield_draws_garbled.json", "yield_draws_short.json"])
+def test_garbled_draws_fail(name):
+    print(f"summary of {name}")
+    yield_tool = load_yield()
+    with pytest.raises(yield_tool.YieldError):
+        summary_of(case(name), yield_tool=yield_tool)
+    with pytest.raises(yield_tool.YieldError):
+        yield_tool.summarize([0.1], [-12.0], [-6.0])
+    with pytest.raises(yield_tool.YieldError):
+        yield_tool.summarize([0.1, float("nan")], [-12.0, -13.0], [-6.0, -7.0])
+
+
+def test_yield_below_one_from_draws():
+    # A 4 uA step with a wide spread of the front end's threshold leaves a residual spread evenly
+    # over plus and minus 2 uA, so three quarters of the draws lie within 1.5 uA.
+    print("yield of 4000 draws with a 4 uA step")
+    yield_tool = load_yield()
+    figures = yield_tool.corner_figures(case("yield_distribution_wide_step.json"), 4000, np.random.default_rng(11))
+    assert figures["threshold_yield"] == pytest.approx(0.75, abs=0.03)
+    assert 1.9 < abs(figures["residual_worst_ua"]) <= 2.0
+    assert figures["residual_mean_ua"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_error_rates_at_their_own_swing():
+    # Every draw ends on code 31 with a residual of -0.25 uA and 2 uA of noise:
+    # 0.5 (Q(2.625) + Q(2.375)) at 10 uA pp and 0.5 (Q(5.125) + Q(4.875)) at 20 uA pp.
+    print("error rates of draws without spread")
+    yield_tool = load_yield()
+    figures = yield_tool.corner_figures(case("yield_distribution_fixed.json"), 3, np.random.default_rng(1))
+    assert figures["residual_worst_ua"] == pytest.approx(-0.25)
+    assert figures["threshold_yield"] == 1.0
+    assert figures["ber_10u"]["log10_worst"] == pytest.approx(-2.1835292, abs=1e-6)
+    assert figures["ber_10u"]["median"] == pytest.approx(6.5534617e-3, rel=1e-6)
+    assert figures["ber_20u"]["log10_worst"] == pytest.approx(-6.4604151, abs=1e-6)

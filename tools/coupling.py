@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -20,8 +21,17 @@ CELL = "rx_core"
 OUTPUT = "rx_out"
 INPUTS = ("rx_in", "tia_fb")
 TIA_OUTPUT = "tia_out"
-NETS = (OUTPUT,) + INPUTS + (TIA_OUTPUT,)
-CEILING_DB = 100.0
+SUPPLIES = ("vdd", "vss", "0")
+
+# Chain nodes after the TIA: name, net in the extraction, probe in the deck
+# Magic names LA2's unlabelled output after its schematic path, xla/n2.
+CHAIN = (("la_mid", "la_mid", "v(la_mid)"),
+         ("la2_out", "xla_n2", "v(xcore.xla_n2)"),
+         ("rx_out", "rx_out", "v(rx_out)"))
+NETS = (OUTPUT,) + INPUTS + (TIA_OUTPUT,) + tuple(net for _, net, _ in CHAIN if net != OUTPUT)
+
+# ext2spice writes a capacitance under about 1 aF as 0, so a zero counts as 1 aF
+RESOLUTION_F = 1e-18
 POINTS_PER_DECADE = 100
 START_HZ = 1e5
 STOP_HZ = 1e10
@@ -39,6 +49,13 @@ class NetlistError(RuntimeError):
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Coupling(NamedTuple):
+    to_inputs: float
+    to_tia: float
+    chain: dict
+    signal_pairs: int
 
 
 def spice_number(text):
@@ -163,11 +180,22 @@ def expand_includes(path, depth=0):
 
 
 def read_coupling(text, cell=CELL):
-    """Return (C from rx_out to rx_in and tia_fb, C from rx_out to tia_out) in farads."""
+    """Return the cell's extracted coupling: rx_out to the inputs and to tia_out, and each chain node to the inputs."""
     subcircuits = read_subcircuits(text)
     if cell not in subcircuits:
         raise NetlistError(f"no .subckt {cell} in the netlist")
     ports, statements = subcircuits[cell]
+
+    # Keep the cell's own nets, prefix the inner ones
+    pairs = {}
+    collect_capacitors(subcircuits, cell, {port: port for port in ports}, "", 1.0, pairs)
+
+    # Refuse a netlist without coupling, such as the schematic
+    signal_pairs = [pair for pair in pairs if not set(pair) & set(SUPPLIES)]
+    if not signal_pairs:
+        raise NetlistError(f".subckt {cell} holds no capacitor between two signal nets, so it is not an "
+                           f"extraction with coupling (the drawn core holds 7.5 fF from rx_in to tia_out)")
+
     present = set(ports)
     for tokens in statements:
         present.update(tokens[1:])
@@ -175,12 +203,42 @@ def read_coupling(text, cell=CELL):
     if missing:
         raise NetlistError(f".subckt {cell} has no net {', '.join(missing)}")
 
-    # Keep the cell's own nets, prefix the inner ones
-    pairs = {}
-    collect_capacitors(subcircuits, cell, {port: port for port in ports}, "", 1.0, pairs)
-    to_inputs = sum(pairs.get(tuple(sorted((OUTPUT, name))), 0.0) for name in INPUTS)
-    to_tia = pairs.get(tuple(sorted((OUTPUT, TIA_OUTPUT))), 0.0)
-    return to_inputs, to_tia
+    def to_inputs(net):
+        return sum(pairs.get(tuple(sorted((net, name))), 0.0) for name in INPUTS)
+
+    chain = {name: to_inputs(net) for name, net, _ in CHAIN}
+    return Coupling(to_inputs(OUTPUT), pairs.get(tuple(sorted((OUTPUT, TIA_OUTPUT))), 0.0), chain,
+                    len(signal_pairs))
+
+
+def chain_loop(frequency, transfers, capacitance):
+    """Return the loop gain of the chain's coupling to the inputs at each frequency, and each node's part."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 2:
+        raise SimulationError("the chain response holds fewer than two frequencies")
+    if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("the chain response's frequencies do not rise from above zero")
+    parts = {}
+    for name, _, _ in CHAIN:
+        if name not in transfers or name not in capacitance:
+            raise SimulationError(f"no transfer or capacitance for chain node {name}")
+        magnitude = np.asarray(transfers[name], dtype=float)
+        if magnitude.shape != frequency.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude < 0):
+            raise SimulationError(f"the transfer to {name} is not a finite magnitude at every frequency")
+        farads = capacitance[name]
+        if not math.isfinite(farads) or farads < 0:
+            raise SimulationError(f"capacitance {farads!r} from {name} to the inputs")
+        parts[name] = magnitude * 2 * math.pi * frequency * max(farads, RESOLUTION_F)
+
+    # Add magnitudes, a bound on the complex sum, because each node's loop turns positive at its own frequency
+    return sum(parts.values()), parts
+
+
+def chain_margin(frequency, transfers, capacitance):
+    """Return the margin in dB, the index of the loop's peak and each node's share of the loop there."""
+    loop, parts = chain_loop(frequency, transfers, capacitance)
+    peak = int(np.argmax(loop))
+    return -20 * math.log10(loop[peak]), peak, {name: float(part[peak] / loop[peak]) for name, part in parts.items()}
 
 
 def build_deck(header, netlist, data, header_text, vdd, temp):
@@ -200,9 +258,9 @@ def build_deck(header, netlist, data, header_text, vdd, temp):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
-              "let zmag = mag(v(rx_out))",
-              f"wrdata {data} zmag",
+              f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"]
+    lines += [f"let z_{name} = mag({probe})" for name, _, probe in CHAIN]
+    lines += [f"wrdata {data} " + " ".join(f"z_{name}" for name, _, _ in CHAIN),
               f"echo {FINISHED}",
               ".endc",
               ".end"]
@@ -210,15 +268,17 @@ def build_deck(header, netlist, data, header_text, vdd, temp):
 
 
 def read_response(path):
+    """Return the frequencies and {chain node: |Z|} of the bench's transfer file."""
     try:
-        data = read_wrdata(path, columns=("zmag",), minimum_rows=10)
+        data = read_wrdata(path, columns=[f"z_{name}" for name, _, _ in CHAIN], minimum_rows=10)
     except ValueError as error:
         raise SimulationError(str(error)) from None
+
     # read_wrdata has already refused a scale that goes backwards and merged repeated points
-    frequency, magnitude = data["time"], data["zmag"]
+    frequency = data["time"]
     if frequency[0] > START_HZ * 1.01 or frequency[-1] < STOP_HZ * 0.99:
         raise SimulationError(f"{path}: frequencies {frequency[0]:g} to {frequency[-1]:g} Hz")
-    return frequency, magnitude
+    return frequency, {name: data[f"z_{name}"] for name, _, _ in CHAIN}
 
 
 def simulate(folder, header, netlist, vdd, temp):
@@ -265,29 +325,23 @@ def main():
 
         # Read the coupling capacitors
         print(f"coupling: reading {CELL} from {netlist}", flush=True)
-        to_inputs, to_tia = read_coupling(expand_includes(netlist))
-        print(f"c_in_out_ff = {to_inputs * 1e15:.6g}", flush=True)
-        print(f"c_tia_out_ff = {to_tia * 1e15:.6g}", flush=True)
+        coupling = read_coupling(expand_includes(netlist))
+        print(f"coupling: {coupling.signal_pairs} capacitors between signal nets", flush=True)
+        print(f"c_in_out_ff = {coupling.to_inputs * 1e15:.6g}", flush=True)
+        print(f"c_tia_out_ff = {coupling.to_tia * 1e15:.6g}", flush=True)
+        for name, farads in coupling.chain.items():
+            print(f"coupling: {name} holds {farads * 1e15:.6g} fF to {' and '.join(INPUTS)}", flush=True)
 
-        # Run the chain response and take the loop peak
-        frequency, magnitude = simulate(folder, header, netlist, vdd, temp)
-        index = int(np.argmax(magnitude))
-        print(f"coupling: largest |Z| {magnitude[index] / 1e3:.4g} kohm at {frequency[index] / 1e6:.4g} MHz",
-              flush=True)
-        reach = 10 ** (-10 / 20) / np.max(magnitude * 2 * math.pi * frequency)
-        print(f"coupling: 10 dB of margin would be left at about {reach * 1e15:.3g} fF of coupling", flush=True)
-
+        # Run the chain response and take the loop's peak
         # The response already holds the coupling, so near 10 dB the margin reads about 1 dB low.
         # Keep it that way, because the error is on the safe side and grows as the loop nears unity.
-        if to_inputs > 0:
-            loop = magnitude * 2 * math.pi * frequency * to_inputs
-            peak = int(np.argmax(loop))
-            margin = min(-20 * math.log10(loop[peak]), CEILING_DB)
-            print(f"coupling: loop peak {loop[peak]:.4g} at {frequency[peak] / 1e6:.4g} MHz", flush=True)
-        else:
-            margin = CEILING_DB
-            print(f"note: no capacitor between {OUTPUT} and {' or '.join(INPUTS)} was found, "
-                  f"so chain_gm_db is shown at its {CEILING_DB:g} dB ceiling", flush=True)
+        frequency, transfers = simulate(folder, header, netlist, vdd, temp)
+        margin, peak, shares = chain_margin(frequency, transfers, coupling.chain)
+        _, parts = chain_loop(frequency, transfers, coupling.chain)
+        print(f"coupling: loop peak {10 ** (-margin / 20):.4g} at {frequency[peak] / 1e6:.4g} MHz", flush=True)
+        for name, share in shares.items():
+            print(f"coupling: {name} carries {100 * share:.1f}% of the peak, and alone would leave "
+                  f"{-20 * math.log10(parts[name].max()):.2f} dB", flush=True)
         print(f"chain_gm_db = {margin:.4f}", flush=True)
     except (NetlistError, SimulationError) as error:
         print(f"coupling: {error}", file=sys.stderr, flush=True)

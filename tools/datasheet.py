@@ -2,6 +2,7 @@
 """Datasheet generator"""
 
 import argparse
+import collections
 import csv
 import datetime
 import fnmatch
@@ -25,7 +26,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import plots  # noqa: E402
 from nahrix import model  # noqa: E402
-from nahrix.config import load_config  # noqa: E402
+from nahrix.config import load_config, load_corners  # noqa: E402
+from nahrix.eye import mid_eye_errors, sent_eye_opening  # noqa: E402
+from nahrix.prbs import prbs7  # noqa: E402
 from nahrix.revision import revision  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
@@ -148,10 +151,6 @@ def limit_text(row):
     return ""
 
 
-def within(value, row):
-    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
-
-
 def number(value):
     return f"{value:.5g}"
 
@@ -176,27 +175,55 @@ def pending_reason(pending, config, row):
     return ""
 
 
+def shown(path):
+    """Return a path as the page may print it: inside the tree relative to it, elsewhere by its name alone."""
+    path = Path(path)
+    if not path.is_absolute():
+        return str(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
+def check_portable(text):
+    """Refuse a page that names a folder of the machine that wrote it."""
+    for folder in {str(ROOT), str(Path.home())}:
+        if folder in text:
+            raise DatasheetError(f"the page would name the folder {folder} of this machine")
+
+
 def stamp(path):
     moment = datetime.datetime.fromtimestamp((ROOT / path).stat().st_mtime, datetime.timezone.utc)
     return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
 def run_record(folder):
-    """Return the verdict, finishing time and input changes of one signoff run folder."""
+    """Return the verdict, finishing time, row statuses and input changes of one signoff run folder."""
     folder = Path(folder)
     values = folder / "spec" / "values.csv"
     record = {"folder": folder, "values": values, "verdict": "no report.json", "time": "", "changed": None,
-              "passed": {}}
+              "statuses": None}
     report = ROOT / folder / "report.json"
     if report.is_file():
         try:
             data = json.loads(report.read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise DatasheetError(f"{report}: unreadable ({error})") from None
-        record["verdict"] = f"SIGNOFF {data.get('verdict', 'unknown')}"
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise DatasheetError(f"{shown(report)}: unreadable ({error})") from None
+        if not isinstance(data, dict) or not isinstance(data.get("checks"), dict) or "verdict" not in data:
+            raise DatasheetError(f"{shown(report)}: no verdict or checks, not a sign-off report")
+        record["verdict"] = f"SIGNOFF {data['verdict']}"
         record["time"] = stamp(report)
-        items = data.get("checks", {}).get("spec", {}).get("items", [])
-        record["passed"] = {item["name"]: item.get("status") for item in items if "name" in item}
+
+        # Keep the run's own word on each row; a run without the spec check judged none
+        spec = data["checks"].get("spec")
+        record["statuses"] = {}
+        if isinstance(spec, dict):
+            items = spec.get("items")
+            if not isinstance(items, list) or not all(isinstance(item, dict) and "name" in item and "status" in item
+                                                      for item in items):
+                raise DatasheetError(f"{shown(report)}: the spec check's items are not a list of named statuses")
+            record["statuses"] = {item["name"]: str(item["status"]) for item in items}
         inputs = data.get("inputs", {})
         record["changed"] = sorted(name for name, digest in inputs.items()
                                    if not (ROOT / name).is_file()
@@ -234,9 +261,49 @@ def source_text(row, netlist, extracted):
     return netlist
 
 
-def result_rows(config, run, pending):
+def expected_corners(row, corners):
+    """Return the corners that a row must hold at: its own, the typical ones for mismatch, or all."""
+    if row.get("corners"):
+        return list(row["corners"])
+    if row.get("samples"):
+        return [corner["name"] for corner in corners if corner.get("process") == "tt"]
+    return [corner["name"] for corner in corners]
+
+
+def missing_values(row, places, corners):
+    """Return what the run holds no value for: whole corners, or samples at a corner."""
+    combinations = math.prod(len(value) for value in row.get("at", {}).values() if isinstance(value, list))
+    seen = collections.defaultdict(collections.Counter)
+    for where in places:
+        sample = re.search(r"\bsample (\d+)\b", where)
+        seen[where.split()[0]][int(sample.group(1)) if sample else 0] += 1
+    wanted = range(1, row["samples"] + 1) if row.get("samples") else [0]
+    missing = []
+    for corner in expected_corners(row, corners):
+        lacking = [sample for sample in wanted if seen[corner][sample] < combinations]
+        if len(lacking) == len(wanted):
+            missing.append(corner)
+        elif lacking:
+            missing.append(f"{corner} sample {', '.join(str(sample) for sample in lacking)}")
+    return missing
+
+
+def row_status(run_status, missing):
+    """Return a row's status: met or not met from the sign-off report alone, and whether a value is missing."""
+    if run_status is None:
+        status = "not judged by the run"
+    else:
+        status = {"pass": "met", "fail": "not met"}.get(run_status, f"{run_status} in the run")
+    if missing:
+        status = f"incomplete, no value at {'; '.join(missing)}" + ("" if status == "met" else f" ({status})")
+    return status
+
+
+def result_rows(config, run, pending, path=None):
     """Return one table line for each spec row of a configuration."""
-    rows = load_rows(CONFIGS[config])
+    path = path or CONFIGS[config]
+    rows = load_rows(path)
+    corners = load_corners(ROOT, path)
     values = read_values(run["values"])
     lines = []
     for name, row in rows.items():
@@ -251,16 +318,19 @@ def result_rows(config, run, pending):
         source = source_text(row, found[0][3], extracted_cells(run["folder"], row["figure"].split(".")[0]))
         unit = found[0][2]
         pairs = [(value, where) for value, where, _, _ in found]
+        missing = missing_values(row, [where for _, where in pairs], corners)
         picked = worst(pairs, row.get("min"), row.get("max"))
         if picked is None:
             low, high = min(pairs), max(pairs)
+            status = "reported" + (f", incomplete, no value at {'; '.join(missing)}" if missing else "")
             lines.append([name, limit, f"{number(low[0])} to {number(high[0])}", unit,
-                          f"{len(pairs)} values", source, "reported"])
+                          f"{len(pairs)} values", source, status])
             continue
         value, where = picked
-        status = "met" if all(within(item, row) for item, _ in pairs) else "missed"
-        if run["passed"].get(name) == "fail" and status == "met":
-            status = "failed in the run"
+        if run["statuses"] is None:
+            status = "no sign-off report"
+        else:
+            status = row_status(run["statuses"].get(name), missing)
         if status != "met" and pending_reason(pending, config, name):
             status += f", pending ({pending_reason(pending, config, name)})"
         if row.get("stretch"):
@@ -385,7 +455,15 @@ def eye_of(simulation):
     scored = (t >= start) & (t <= start + RECEIVER.SCORED * RECEIVER.UI)
     threshold = float(vref[scored].mean())
     traces = plots.eye_traces(t, v, start, RECEIVER.UI, RECEIVER.SCORED, phase)
-    return traces, threshold, plots.eye_opening(traces, threshold)
+
+    # Align the sent bits as the receiver's post script does, then split the mid-eye levels by them
+    sent = prbs7(RECEIVER.PREAMBLE + RECEIVER.SCORED)[RECEIVER.PREAMBLE:]
+    try:
+        eye = mid_eye_errors(t, v, vref, start, RECEIVER.UI, sent, RECEIVER.MAX_LATENCY)
+        opening = sent_eye_opening(t, v, start, RECEIVER.UI, sent, eye.offset_ui, eye.latency_ui)
+    except ValueError as error:
+        raise DatasheetError(f"{simulation.name}: {error}") from None
+    return traces, threshold, opening
 
 
 def figure_eye(tree):
@@ -545,7 +623,7 @@ def model_section(summary, path, tree):
         "",
         "Every figure in this section comes from the Python model of the calibration, not from a transistor run. "
         f"The model ran {data['n']} mismatch draws with seed {data['seed']} (`{data['command']}`), and its summary "
-        f"names its source as {data['source']}. The summary was read from {path}, written {stamp(path)}, "
+        f"names its source as {data['source']}. The summary was read from {shown(path)}, written {stamp(path)}, "
         f"on {tree}.",
         "",
         "The share within 1.5 uA is the fraction of draws whose threshold error after calibration lies within "
@@ -610,11 +688,12 @@ def write_document(records, results, summary, summary_path, figures, tree):
             ["data swing", "20 uA pp (10 uA pp as a stretch goal)"],
         ]),
         "",
-        "The results hold at five corners of process, supply, temperature and passives.",
+        "A row is judged at these corners of process, supply, temperature and passives, or at the corners "
+        "that it names. Whether it holds there is the sign-off run's verdict in the results.",
         "",
         *table(["corner", "process", "supply (V)", "temperature (C)", "resistors and capacitors"], [
             [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-             corner.get("res", "typical")] for corner in load_corners()]),
+             corner.get("res", "typical")] for corner in load_corners(ROOT, CONFIGS["nahrix"])]),
         "",
         "## Results",
         "",
@@ -623,22 +702,13 @@ def write_document(records, results, summary, summary_path, figures, tree):
         "the run's copy even where its script is unchanged.",
         "",
     ]
-    run_lines = []
-    for name, record in records.items():
-        changed = record["changed"]
-        if changed is None:
-            inputs = "not recorded"
-        elif changed:
-            inputs = f"{len(changed)} changed since ({', '.join(changed[:4])}{', ...' if len(changed) > 4 else ''})"
-        else:
-            inputs = "unchanged"
-        run_lines.append([name, f"`{record['folder']}`", record["time"], record["verdict"], inputs])
-    lines += table(["run", "folder", "finished", "verdict", "inputs"], run_lines)
+    lines += run_table(records)
     lines += [
         "",
         f"The tree was at {tree} when this page was written. The worst figure is the one nearest to its limit, "
-        "and the column \"from\" gives the netlists that the run simulated. A row that the runs hold no figure "
-        "for is listed as not run, with the reason from the pending list.",
+        "and the column \"from\" gives the netlists that the run simulated. The status is the sign-off report's "
+        "verdict on the row. A row that lacks a value at one of its corners or samples is listed as incomplete, "
+        "and a row that the runs hold no figure for as not run, with the reason from the pending list.",
         "",
     ]
     result_table = []
@@ -646,7 +716,7 @@ def write_document(records, results, summary, summary_path, figures, tree):
         result_table += [[*line[:2], " ".join(part for part in line[2:4] if part), *line[4:6], line[6], name]
                          for line in lines_of_run]
     lines += table(["row", "limit", "worst", "where", "from", "status", "run"], result_table)
-    lines += [""]
+    lines += ["", status_summary([line[5] for line in result_table]), ""]
     lines += model_section(summary, summary_path, tree)
     lines += ["", "## Plots", "",
               "Each plot comes from its own `signoff sim` run, made by the command that wrote this page. "
@@ -657,18 +727,43 @@ def write_document(records, results, summary, summary_path, figures, tree):
               "rx_core (the TIA, the limiting amplifier and the replica) is drawn by a script in two rows. The "
               "plot is written by `make layout`.", "",
               f"![rx_core layout]({LAYOUT_PLOT.name})", ""]
-    (ROOT / DOCUMENT).write_text("\n".join(lines))
+    text = "\n".join(lines)
+    check_portable(text)
+    (ROOT / DOCUMENT).write_text(text)
 
 
-def load_corners():
-    return load_config(ROOT, "signoff/nahrix.limits.toml")[0]
+def run_table(records):
+    """Return the table of sign-off runs, with their folders as the page may print them."""
+    lines = []
+    for name, record in records.items():
+        changed = record["changed"]
+        if changed is None:
+            inputs = "not recorded"
+        elif changed:
+            inputs = f"{len(changed)} changed since ({', '.join(changed[:4])}{', ...' if len(changed) > 4 else ''})"
+        else:
+            inputs = "unchanged"
+        lines.append([name, f"`{shown(record['folder'])}`", record["time"], record["verdict"], inputs])
+    return table(["run", "folder", "finished", "verdict", "inputs"], lines)
+
+
+def status_summary(statuses):
+    """Return one sentence that counts the rows by their status."""
+    counts = collections.Counter(
+        "met" if status.startswith("met") else
+        "not met" if status.startswith("not met") else
+        "incomplete" if status.startswith("incomplete") else
+        "reported" if status.startswith("reported") else "without a verdict" for status in statuses)
+    parts = [f"{counts[key]} {key}" for key in ("met", "not met", "incomplete", "without a verdict", "reported")
+             if counts[key]]
+    return f"Of the {len(statuses)} rows, {', '.join(parts)}."
 
 
 def corner_vdd(name):
-    for corner in load_corners():
+    for corner in load_corners(ROOT, CONFIGS["nahrix"]):
         if corner["name"] == name:
             return float(corner["vdd"])
-    raise DatasheetError(f"no corner {name} in signoff/nahrix.limits.toml")
+    raise DatasheetError(f"no corner {name} in {CONFIGS['nahrix']}")
 
 
 def main():

@@ -27,6 +27,7 @@ STAGES = [
     ("finish", 300),
 ]
 CORNERS = ["slow", "fast"]
+SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
 
 
 class FlowError(Exception):
@@ -96,34 +97,74 @@ def route_violations(logs):
     return int(match.group(1))
 
 
+def setup_warnings(text, source):
+    """Return {warning: objects} of the check_setup block that final_timing.tcl marks in a timing log."""
+    lines = text.splitlines()
+    begins = [index for index, line in enumerate(lines) if line.strip() == "check_setup begins"]
+    ends = [index for index, line in enumerate(lines) if re.match(r"^check_setup ends, clean [01]$", line.strip())]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise FlowError(f"{source}: no single check_setup block between its two marks")
+    clean = lines[ends[0]].strip().endswith("1")
+
+    # Read each warning's count and the objects listed under it
+    warnings, counts, current = {}, {}, None
+    for line in lines[begins[0] + 1:ends[0]]:
+        match = SETUP_WARNING.match(line.strip())
+        if match:
+            current = match.group(2)
+            counts[current], warnings[current] = int(match.group(1)), []
+        elif line.startswith("  ") and line.strip() and current is not None:
+            warnings[current].append(line.strip())
+        elif line.strip():
+            raise FlowError(f"{source}: unread line in check_setup: '{line.strip()}'")
+    for warning, objects in warnings.items():
+        if len(objects) != counts[warning]:
+            raise FlowError(f"{source}: check_setup counts {counts[warning]} {warning} and lists {len(objects)}")
+    if clean != (not warnings):
+        raise FlowError(f"{source}: check_setup returned {int(clean)} with {len(warnings)} warnings")
+    return warnings
+
+
+def read_timing(text, corner, source):
+    """Return the setup and hold slack of one corner's timing log, failing on any gap in the constraints."""
+
+    # Check the session and pass on its other warnings
+    if not re.search(r"^Timing at the " + corner + r" corner$", text, re.MULTILINE):
+        raise FlowError(f"{source} does not come from the {corner} corner")
+    for line in text.splitlines():
+        if re.match(r"^(\[ERROR|Error)", line):
+            raise FlowError(f"{source}: {line.strip()}")
+        if re.match(r"^(\[WARNING|Warning)", line) and not SETUP_WARNING.match(line.strip()):
+            report(f"{Path(source).name}: {line.strip()}")
+
+    # Unconstrained or unclocked endpoints leave a slack that looks met
+    warnings = setup_warnings(text, source)
+    if warnings:
+        found = "; ".join(f"{len(objects)} {warning} ({', '.join(objects[:3])}{', ...' if len(objects) > 3 else ''})"
+                          for warning, objects in warnings.items())
+        raise FlowError(f"{source}: check_setup found {found}")
+    report(f"{Path(source).name}: check_setup finds no unconstrained or unclocked endpoint")
+
+    slacks = {}
+    for side, name in (("max", "setup"), ("min", "hold")):
+        match = last_match(r"^worst slack " + side + r" (\S+)\s*$", text, source)
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise FlowError(f"{source}: cannot read '{match.group(0).strip()}'")
+        if not abs(value) < 1e6:
+            raise FlowError(f"{source}: no constrained {name} path ('{match.group(0).strip()}')")
+        report(f"{Path(source).name}: {match.group(0).strip()}")
+        slacks[name] = value
+    return slacks
+
+
 def corner_slacks(work, logs, corner, make_log):
     stem = f"timing_{corner}"
     log = logs / f"{stem}.log"
     run_make(work, ["run", f"RUN_SCRIPT={TIMING_SCRIPT}", f"RUN_LOG_NAME_STEM={stem}"],
              make_log, 300, {"TIMING_CORNER": corner})
-    text = read_text(log)
-
-    # Check the session and pass on its warnings
-    if not re.search(r"^Timing at the " + corner + r" corner$", text, re.MULTILINE):
-        raise FlowError(f"{log} does not come from the {corner} corner")
-    for line in text.splitlines():
-        if re.match(r"^(\[ERROR|Error)", line):
-            raise FlowError(f"{log}: {line.strip()}")
-        if re.match(r"^(\[WARNING|Warning)", line):
-            report(f"{log.name}: {line.strip()}")
-
-    slacks = {}
-    for side, name in (("max", "setup"), ("min", "hold")):
-        match = last_match(r"^worst slack " + side + r" (\S+)\s*$", text, log)
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise FlowError(f"{log}: cannot read '{match.group(0).strip()}'")
-        if not abs(value) < 1e6:
-            raise FlowError(f"{log}: no constrained {name} path ('{match.group(0).strip()}')")
-        report(f"{log.name}: {match.group(0).strip()}")
-        slacks[name] = value
-    return slacks
+    return read_timing(read_text(log), corner, log)
 
 
 def design_summary(logs):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Calibration model bench"""
 
+import math
 import os
 import re
 import subprocess
@@ -97,6 +98,16 @@ def read_transfer(path):
     return list(data["dac_ua"])
 
 
+def code_error(model_code, cal_code):
+    """Return the distance in LSB between the model's code and the code read from the transistors."""
+    if not (isinstance(cal_code, (int, float)) and math.isfinite(cal_code)
+            and abs(cal_code - round(cal_code)) < 1e-6 and 0 <= round(cal_code) < model.CODES):
+        raise BenchError(f"cal_code {cal_code!r} is not a code from 0 to {model.CODES - 1}")
+    if not (isinstance(model_code, int) and 0 <= model_code < model.CODES):
+        raise BenchError(f"model code {model_code!r} is not a code from 0 to {model.CODES - 1}")
+    return abs(model_code - int(round(cal_code)))
+
+
 def main():
     started = time.monotonic()
     header = environment("SIGNOFF_HEADER")
@@ -147,11 +158,11 @@ def main():
     # Compare with the transistors
     model.write_record(parameters, folder / "model_record.json")
     prediction = model.predict(parameters)
-    code_error = abs(prediction["code"] - int(round(transistors["cal_code"])))
+    error = code_error(prediction["code"], transistors["cal_code"])
 
     print(f"model: code {prediction['code']} against {int(transistors['cal_code'])} on transistors, "
           f"closest decision {prediction['margin_ua']:.3f} uA from its threshold", flush=True)
-    print(f"code_error_lsb = {code_error}")
+    print(f"code_error_lsb = {error}")
     print(f"model_code = {prediction['code']}")
     print(f"cal_code = {int(transistors['cal_code'])}")
     print(f"done_ns = {transistors['done_ns']:.6g}")

@@ -47,15 +47,6 @@ def eye_traces(t, v, start, ui, count, phase):
     return traces
 
 
-def eye_opening(traces, level, centre=1.0):
-    """Return the vertical opening at centre: the lowest trace above level less the highest below it."""
-    values = np.array([np.interp(centre, phase, voltage) for phase, voltage in traces])
-    high, low = values[values > level], values[values <= level]
-    if len(high) == 0 or len(low) == 0:
-        return 0.0
-    return float(high.min() - low.max())
-
-
 def code_numbers(columns, level):
     """Return the code on the bit columns (MSB first) at every point."""
     if not columns:

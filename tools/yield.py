@@ -109,6 +109,31 @@ def calibrate(p, rng):
 
 # Statistics
 
+def summarize(residuals, log_ber_20, log_ber_10):
+    """Yield, residual spread and error rates of one corner's draws."""
+    try:
+        residuals = np.asarray(residuals, dtype=float)
+        rates = {"ber_20u": np.asarray(log_ber_20, dtype=float), "ber_10u": np.asarray(log_ber_10, dtype=float)}
+    except (TypeError, ValueError) as error:
+        raise YieldError(f"a residual or an error rate is not a number ({error})") from None
+    if residuals.ndim != 1 or len(residuals) < 2:
+        raise YieldError(f"{residuals.size} residuals, at least 2 needed")
+    if any(values.shape != residuals.shape for values in rates.values()):
+        raise YieldError("the error rates and the residuals differ in count")
+    if not all(np.all(np.isfinite(values)) for values in (residuals, *rates.values())):
+        raise YieldError("a residual or an error rate is not a finite number")
+
+    figures = {"threshold_yield": float(np.mean(np.abs(residuals) <= LIMIT_UA)),
+               "residual_mean_ua": float(residuals.mean()),
+               "residual_sigma_ua": float(residuals.std(ddof=1)),
+               "residual_worst_ua": float(residuals[np.argmax(np.abs(residuals))])}
+    for name, values in rates.items():
+        figures[name] = {"median": 10 ** float(np.median(values)), "worst": 10 ** float(values.max()),
+                         "log10_median": float(np.median(values)), "log10_worst": float(values.max()),
+                         "below_target": float(np.mean(values <= math.log10(BER_TARGET)))}
+    return figures
+
+
 def corner_figures(distribution, count, rng):
     residuals, log_ber_20, log_ber_10 = [], [], []
     for _ in range(count):
@@ -117,17 +142,7 @@ def corner_figures(distribution, count, rng):
         residuals.append(residual)
         log_ber_20.append(model.log10_bit_error_rate(residual, p.noise_na, 20.0))
         log_ber_10.append(model.log10_bit_error_rate(residual, p.noise_na, 10.0))
-    residuals = np.array(residuals)
-    figures = {"threshold_yield": float(np.mean(np.abs(residuals) <= LIMIT_UA)),
-               "residual_mean_ua": float(residuals.mean()),
-               "residual_sigma_ua": float(residuals.std(ddof=1)),
-               "residual_worst_ua": float(residuals[np.argmax(np.abs(residuals))])}
-    for name, values in (("ber_20u", log_ber_20), ("ber_10u", log_ber_10)):
-        values = np.array(values)
-        figures[name] = {"median": 10 ** float(np.median(values)), "worst": 10 ** float(values.max()),
-                         "log10_median": float(np.median(values)), "log10_worst": float(values.max()),
-                         "below_target": float(np.mean(values <= math.log10(BER_TARGET)))}
-    return figures
+    return summarize(residuals, log_ber_20, log_ber_10)
 
 
 # Report

@@ -23,7 +23,12 @@ read_spef $results/6_final.spef
 
 # Report
 puts "Timing at the $corner corner"
-check_setup -verbose
+
+# Mark the checks' bounds and their own verdict, because check_setup prints
+# nothing when it finds nothing.
+puts "check_setup begins"
+set setup_clean [check_setup -verbose]
+puts "check_setup ends, clean $setup_clean"
 report_checks -path_delay max -format full_clock_expanded -fields {slew capacitance fanout} -digits 4
 report_checks -path_delay min -format full_clock_expanded -fields {slew capacitance fanout} -digits 4
 report_worst_slack -max -digits 4

@@ -30,7 +30,8 @@ ends, done switches on a half-step sink so that the residual error is centred.
 The table comes from `bash .ci/run` in a clean clone of commit 383aadb on 2026-12-25. Both
 `signoff run signoff/rx_core.toml` and `signoff run signoff/nahrix.toml` ended in SIGNOFF
 PASS, every row was met, all four planted faults were caught, and signoff/pending was empty.
-The later commits change the reporting of the scripts and the documents only.
+Later commits changed the reporting of the scripts and the documents, and the coupling
+bench, whose chain margin is given below the table.
 rx_core is simulated from its extraction (capacitance only) in every bench, and the DAC,
 comparator and clock buffer from their schematics with estimated wire loads, as are the
 nets between blocks in rx_top. The column "source" says which, and marks the figures of the
@@ -62,12 +63,18 @@ model and of the logic.
 | residual_centring (project): model's largest residual over 5 to 25 uA, LSB | at most 0.75 | 0.521 | 0.517 | 0.513 | 0.527 | 0.518 | model, blocks with core extracted |
 | coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted |
 | coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted |
-| chain_margin (project): loop margin of that coupling, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted, at the ceiling that a zero capacitance prints |
+| chain_margin (project): loop margin of the chain's coupling to the inputs, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted, at the ceiling that a zero capacitance then printed |
 | offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.69 | 2.29 | 1.57 | | core extracted |
 | threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.075 | 0.001 | 0.012 | | core extracted |
 | dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic |
 | dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic |
 | threshold_error_ua (stretch): range over the 120 samples, uA | | | -0.22 to 0.36 over the three slow corners | | | | core extracted |
+
+The coupling bench now refuses a netlist without coupling capacitance, and its chain margin
+adds the loops through la_mid, LA2's output and rx_out, each through its own coupling to
+rx_in and tia_fb, with no ceiling. `signoff sim signoff/nahrix.toml coupling` on the
+extraction reads 29.56, 30.52, 33.07, 30.64 and 30.06 dB at tt, ss_cold, ss_cold_low_r,
+ss_hot and ff_cold, almost all of it from the 0.69 fF between la_mid and rx_in.
 
 The logic rows run once, with no analog corner, and stand in the tt column. The model bench
 ran 85 times (40 samples at ss_cold and at ss_hot, and the nominal run at each corner), and

@@ -4,6 +4,76 @@ Each entry is a failure met while the design was built, with its cause and the f
 figures are schematic figures from `signoff sim` runs of the bench named, unless an entry
 says that it read the extraction. The newest entries come first.
 
+## Revision: benches that must be able to fail
+
+**Coupling bench on the schematic.** Given the schematic netlist, the coupling bench found no
+capacitor, printed 0 fF for both capacitance rows and 100 dB for chain_margin, and exited 0,
+because a zero capacitance went to a 100 dB ceiling. The bench now refuses a netlist whose
+rx_core holds no capacitor between two signal nets, since the drawn core holds 7.5 fF from
+rx_in to tia_out, and it needs LA2's output under its extracted name xla_n2.
+`signoff sim signoff/nahrix.toml coupling --corner tt --schematic` now exits 1 with that
+message, and every coupling row reads "not measured".
+
+**Chain margin of rx_out alone.** The margin held only the loop through rx_out, while la_mid
+holds 0.69 fF to rx_in. The bench now probes la_mid, LA2's output and rx_out, weights each
+node's |Z(f)| from the photocurrent by 2 pi f and by its own coupling to rx_in and tia_fb,
+and adds the three as magnitudes. That sum bounds the complex one, so one node's coupling
+never cancels another's. ext2spice writes a capacitance under about 1 aF as 0, so a zero
+counts as 1 aF and the margin stays finite. On the extraction every corner reads 0 fF from
+rx_out to the input nets and to tia_out, 0.693 fF from la_mid and 0.0149 fF from xla_n2 to
+the input nets. `signoff sim signoff/nahrix.toml coupling --corner CORNER` reads:
+
+| corner | chain_gm_db | la_mid | LA2 output | rx_out | peak |
+|---|---|---|---|---|---|
+| tt | 29.56 | 94.4% | 3.4% | 2.2% | 1820 MHz |
+| ss_cold | 30.52 | 95.3% | 2.9% | 1.8% | 1479 MHz |
+| ss_cold_low_r | 33.07 | 96.2% | 2.5% | 1.4% | 1738 MHz |
+| ss_hot | 30.64 | 95.1% | 3.0% | 1.9% | 1413 MHz |
+| ff_cold | 30.06 | 94.2% | 3.6% | 2.1% | 2291 MHz |
+
+The percentages are each node's share of the loop at its peak. The bench read 100 dB at
+every corner before.
+
+**Datasheet status from the values.** The datasheet marked a row met whenever the values it
+found lay inside the limits, so bandwidth read met with 2 of its 5 corners, and the page
+stated that the results hold at five corners. A row's status now comes only from the spec
+items of the run's report.json. A row whose values.csv lacks one of its corners, or one of
+its samples at a corner, reads incomplete, and a run without a report, or one without the
+spec check, gives no verdict. Run folders are printed relative to the tree, and a page that
+would name the tree's folder or the home folder is refused.
+
+**Eye opening that could not close.** The datasheet split the mid-eye levels into ones and
+zeros by their level against vref, so the opening was never negative. It now aligns the
+scored PRBS7 bits as the receiver's post script does and takes the lowest mid-eye level of
+the sent ones less the highest of the sent zeros. An inverted record reads minus its swing.
+
+**Flow with unconstrained endpoints.** The flow script read only the worst slacks, and
+check_setup prints nothing when it finds nothing, so a log without its checks passed. With
+the output delays left out of a scratch copy of the constraints, the slow corner's log
+listed 7 unconstrained endpoints and still read 9.2952 ns of setup slack. With the first
+leaf clock buffer disabled, it listed 9 unclocked register pins and 12 unconstrained
+endpoints and read 46.92 ns. final_timing.tcl now marks the start and end of check_setup
+and prints its return value, and the script fails on any warning between the marks, on an
+unread line there, on a count that differs from its list, or on a missing mark. The design's
+own logs at both corners hold no warning (`signoff sim signoff/nahrix.toml flow`: 9.2952 ns
+of setup and 0.2535 ns of hold slack).
+
+**Model bench and yield without known answers.** code_error and the yield's summary are now
+functions with known-answer tests. Each slip below was planted in a scratch copy and failed
+the tests named:
+
+| slip | failing tests |
+|---|---|
+| abs dropped from code_error | test_model: test_code_error_is_a_distance (29 against 31, 0 against 63) |
+| the 10 uA error rate of the model at 20 uA | test_model: test_error_rates_at_their_own_swing |
+| the 10 uA error rate of the yield at 20 uA | test_yield: test_error_rates_at_their_own_swing |
+| the worst error rate taken with min | test_yield: test_summary_known_answer, in both orders |
+| the threshold yield set to 1.0 | test_yield: test_summary_known_answer, test_worst_residual_keeps_its_sign, test_yield_below_one_from_draws |
+| the worst residual taken by value, not magnitude | test_yield: test_summary_known_answer |
+
+The draws with a 4 uA step and a wide spread of the front end's threshold give a yield of
+0.752 over 4000 draws, against 0.75 for a residual spread evenly over plus and minus 2 uA.
+
 ## Model, logic and flow
 
 **Mismatch draws follow the deck's order.** The kit draws each device's mismatch as the
