@@ -69,7 +69,7 @@ def fit(records):
                         for bit, weight in enumerate(bit_weights(p))] for p in records])
     return {
         "lsb_ua": stats([model.dac_lsb_ua(p) for p in records]),
-        "front_threshold_ua": stats([p.threshold_reset_ua - p.dac_ua[model.RESET_CODE] for p in records]),
+        "front_threshold_ua": stats([model.front_end_offset_ua(p) for p in records]),
         "offset_mv": stats([p.offset_mv for p in records]),
         "gain_kohm": stats([p.gain_kohm for p in records]),
         "noise_na": stats([p.noise_na for p in records]),
