@@ -6,7 +6,7 @@ CONFIG := signoff/nahrix.toml
 CORE_CONFIG := signoff/rx_core.toml
 
 SAR_SO := build/sar/nahrix_sar.so
-STIM := build/stim/prbs7.inc
+STIM := build/stim/prbs7.inc build/stim/prbs7_1g25.inc build/stim/prbs7_2g5.inc
 GDS := build/gds/rx_core.gds
 
 .PHONY: all tables typ layout gds crossings yield datasheet logic flow vectors test pytest signoff sar stim clean
@@ -21,10 +21,15 @@ $(SAR_SO): rtl/nahrix_sar.v rtl/cal_sar.sv
 	@# vlnggen exits 0 even when Verilator fails
 	test -f $(SAR_SO) || { cat build/sar/vlnggen.log; exit 1; }
 
-# PRBS7 photocurrent pattern
+# PRBS7 photocurrent patterns at 622.08 Mb/s, 1.25 Gb/s and 2.5 Gb/s
+# The faster patterns start at 2 us, 390 ns after done, to shorten their runs.
 stim: $(STIM)
-$(STIM): nahrix/prbs.py
-	$(PYTHON) -m nahrix.prbs --bits 381 --ui 1.6075e-9 --edge 100e-12 --t0 2.5e-6 --seed 0x7f --out $(STIM)
+build/stim/prbs7.inc: nahrix/prbs.py
+	$(PYTHON) -m nahrix.prbs --bits 381 --ui 1.6075e-9 --edge 100e-12 --t0 2.5e-6 --seed 0x7f --out $@
+build/stim/prbs7_1g25.inc: nahrix/prbs.py
+	$(PYTHON) -m nahrix.prbs --bits 381 --ui 0.8e-9 --edge 100e-12 --t0 2e-6 --seed 0x7f --out $@
+build/stim/prbs7_2g5.inc: nahrix/prbs.py
+	$(PYTHON) -m nahrix.prbs --bits 381 --ui 0.4e-9 --edge 100e-12 --t0 2e-6 --seed 0x7f --out $@
 
 # receiver core drawn by its script
 gds: $(GDS)

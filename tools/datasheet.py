@@ -47,6 +47,9 @@ CALIBRATION_END = 2.5e-6
 HEADER = ["row", "where", "value", "unit", "netlist"]
 PRINT_LOCK = threading.Lock()
 SUMMARY_CORNER_KEYS = ("threshold_yield", "residual_sigma_ua", "residual_worst_ua", "ber_20u", "ber_10u")
+RATES = (("622.08 Mb/s", "1.6075 ns", "receiver", "noise"),
+         ("1.25 Gb/s", "0.8 ns", "receiver_1g25", "noise_875m"),
+         ("2.5 Gb/s", "0.4 ns", "receiver_2g5", "noise_1g75"))
 
 
 class DatasheetError(Exception):
@@ -354,6 +357,15 @@ def read_record(simulation, name, columns=()):
         raise DatasheetError(f"{simulation.name}: {error}") from None
 
 
+def scored_start(simulation, folder):
+    """Return the UI and the first scored bit's time from the stimulus that the run printed."""
+    try:
+        stimulus = RECEIVER.read_stimulus(folder)
+    except ValueError as error:
+        raise DatasheetError(f"{simulation.name}: {error}") from None
+    return stimulus.ui, stimulus.t0 + RECEIVER.PREAMBLE * stimulus.ui
+
+
 def caption(text, simulations, tree):
     names = list(dict.fromkeys(simulation.name for simulation in simulations))
     where = f"{SIMULATIONS}/{names[0]}" if len(names) == 1 else f"{SIMULATIONS} ({', '.join(names)})"
@@ -378,13 +390,13 @@ def figure_response(tree):
 
 
 def eye_of(simulation):
-    record, _ = read_record(simulation, "rx.dat", ["v(rx_out)", "v(xtop.xrx.vref)"])
-    start = RECEIVER.DATA_START + RECEIVER.PREAMBLE * RECEIVER.UI
+    record, path = read_record(simulation, "rx.dat", ["v(rx_out)", "v(xtop.xrx.vref)"])
+    ui, start = scored_start(simulation, path.parent)
     t, v, vref = record["time"], record["v(rx_out)"], record["v(xtop.xrx.vref)"]
-    phase = plots.crossing_phase(t, v, vref, start, RECEIVER.UI, RECEIVER.SCORED)
-    scored = (t >= start) & (t <= start + RECEIVER.SCORED * RECEIVER.UI)
+    phase = plots.crossing_phase(t, v, vref, start, ui, RECEIVER.SCORED)
+    scored = (t >= start) & (t <= start + RECEIVER.SCORED * ui)
     threshold = float(vref[scored].mean())
-    traces = plots.eye_traces(t, v, start, RECEIVER.UI, RECEIVER.SCORED, phase)
+    traces = plots.eye_traces(t, v, start, ui, RECEIVER.SCORED, phase)
     return traces, threshold, plots.eye_opening(traces, threshold)
 
 
@@ -524,6 +536,17 @@ def pin_tables():
     return top, sar
 
 
+def rate_table(rows):
+    """Return the receiver's data rates with the rows that hold each one."""
+    lines = []
+    for rate, ui, bench, noise in RATES:
+        names = [name for name, row in rows.items() if row["figure"].split(".")[0] == bench]
+        if not names or noise not in rows:
+            raise DatasheetError(f"no rows for bench {bench} or no row {noise} in {CONFIGS['nahrix']}")
+        lines.append([rate, ui, bench, ", ".join(names), noise])
+    return table(["data rate", "UI", "bench", "rows", "noise row"], lines)
+
+
 def error_rate(figures, part):
     """An error rate as a power of ten where the summary gives its logarithm, since most underflow."""
     logarithm = figures.get(f"log10_{part}")
@@ -558,6 +581,11 @@ def model_section(summary, path, tree):
     return lines
 
 
+def rates_text(with_ui=False):
+    rates = [f"{rate} (UI {ui})" if with_ui else rate for rate, ui, _, _ in RATES]
+    return ", ".join(rates[:-1]) + " or " + rates[-1]
+
+
 def write_document(records, results, summary, summary_path, figures, tree):
     top, sar = pin_tables()
     lines = [
@@ -565,7 +593,7 @@ def write_document(records, results, summary, summary_path, figures, tree):
         "",
         "# Nahrix receiver front end",
         "",
-        "Nahrix is the receive front end of a short-reach fiber link at 622.08 Mb/s, in SKY130. You connect a "
+        f"Nahrix is the receive front end of a short-reach fiber link at {rates_text()}, in SKY130. You connect a "
         "photodiode from vdd to `rx_in`, and the receiver gives you data at logic swing on `rx_out` for your "
         "own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting "
         "amplifier of three inverter stages (plain, resistive feedback, plain) brings it to logic swing. An "
@@ -603,12 +631,16 @@ def write_document(records, results, summary, summary_path, figures, tree):
         *table(["condition", "value"], [
             ["supply (vdd)", "1.62 to 1.98 V"],
             ["temperature", "0 to 85 C"],
-            ["data rate", "622.08 Mb/s (UI 1.6075 ns)"],
+            ["data rate", rates_text(with_ui=True)],
             ["calibration clock", "20 MHz"],
             ["photodiode capacitance", "200 fF"],
             ["mean photocurrent", "15 uA"],
             ["data swing", "20 uA pp (10 uA pp as a stretch goal)"],
         ]),
+        "",
+        "Each data rate has its own receiver bench, with its own PRBS7 stimulus, and its own rows.",
+        "",
+        *rate_table(load_rows(CONFIGS["nahrix"])),
         "",
         "The results hold at five corners of process, supply, temperature and passives.",
         "",
