@@ -1,13 +1,13 @@
 # Nahrix
 
-Nahrix is a self-calibrating receiver front end for a 622 Mb/s short-reach fiber link in
-SKY130 (sky130A, 1.62 to 1.98 V, 0 to 85 C). The receiver fingers use nfet_01v8_lvt and
-pfet_01v8_lvt, and the calibration blocks nfet_01v8 and pfet_01v8. A resistive-feedback
-inverter TIA converts the photocurrent and an inverter limiting amplifier brings it to
-logic swing. At power-up, with the laser on and unmodulated at its mean power, a
-successive-approximation search sets a 6-bit current DAC at the TIA input so that the
-decision threshold sits at the mean photocurrent. The search cancels the front end's own
-offset and the mean photocurrent together.
+Nahrix is a self-calibrating receiver front end for a short-reach fiber link at 622.08 Mb/s,
+1.25 Gb/s or 2.5 Gb/s in SKY130 (sky130A, 1.62 to 1.98 V, 0 to 85 C). The receiver fingers
+use nfet_01v8_lvt and pfet_01v8_lvt, and the calibration blocks nfet_01v8 and pfet_01v8.
+A resistive-feedback inverter TIA converts the photocurrent and an inverter limiting
+amplifier brings it to logic swing. At power-up, with the laser on and unmodulated at its
+mean power, a successive-approximation search sets a 6-bit current DAC at the TIA input so
+that the decision threshold sits at the mean photocurrent. The search cancels the front
+end's own offset and the mean photocurrent together.
 
 ```
    vdd
@@ -24,6 +24,31 @@ offset and the mean photocurrent together.
 An optical one drives rx_out high. More DAC code lowers rx_out, and the search keeps a
 trial bit while the filtered rx_out stays above the replica voltage vref. When the search
 ends, done switches on a half-step sink so that the residual error is centred.
+
+## Data rates
+
+The receiver has no rate setting. The same circuit, calibrated the same way, receives each
+of the three rates below, and each rate has its own testbench and its own PRBS7 stimulus.
+
+| data rate | UI | bench | stimulus | data from | run ends |
+|---|---|---|---|---|---|
+| 622.08 Mb/s | 1.6075 ns | receiver | build/stim/prbs7.inc | 2.5 us | 3.14 us |
+| 1.25 Gb/s | 0.8 ns | receiver_1g25 | build/stim/prbs7_1g25.inc | 2 us | 2.312 us |
+| 2.5 Gb/s | 0.4 ns | receiver_2g5 | build/stim/prbs7_2g5.inc | 2 us | 2.156 us |
+
+`make stim` writes every stimulus with nahrix/prbs.py: one PRBS7 period of preamble, then
+the 254 scored bits, with 100 ps edges. The three decks share benches/receiver.inc (the
+receiver, its logic, the photodiode and the sampler) and differ in their stimulus, the end
+of the run and the window of the power figure. Each deck prints its stimulus's UI, start,
+length and seed into stimulus.txt beside its record, and the post script takes the bit grid
+from that file alone. It fails when the file is missing or garbled, when the stimulus does
+not hold exactly the preamble and the scored bits, and when done rises after the data starts.
+
+Calibration ends 1310.7 ns after reset release at every corner, because the search counts
+clock cycles. The 1.25 and 2.5 Gb/s patterns therefore start at 2 us rather than 2.5 us,
+and their runs end 8 UI after the last bit, which cuts their run time to 70 to 75% of the
+622.08 Mb/s run's. The noise bench integrates to 0.7 times each rate (450 MHz, 875 MHz and
+1.75 GHz).
 
 ## Results
 
@@ -43,10 +68,20 @@ model and of the logic.
 | cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | core extracted |
 | power: mW while receiving | at most 20 | 5.93 | | | | | core extracted |
 | ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| ber_1g25 (project): bit errors at 1.25 Gb/s, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| jitter_1g25 (project): dj_ui at 1.25 Gb/s, UI pp | at most 0.2 | 0.0027 | 0.0089 | 0.0325 | 0.0102 | 0.0058 | core extracted |
+| ber_1g25_10u (project): bit errors at 1.25 Gb/s, 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| jitter_1g25_10u (project): dj_ui at 1.25 Gb/s, 10 uA pp | at most 0.2 | 0.0138 | 0.0305 | 0.0430 | 0.0176 | 0.0149 | core extracted |
+| ber_2g5 (project): bit errors at 2.5 Gb/s, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| jitter_2g5 (project): dj_ui at 2.5 Gb/s, UI pp | at most 0.2 | 0.0129 | 0.0648 | 0.0883 | 0.0563 | 0.0209 | core extracted |
+| ber_2g5_10u (project): bit errors at 2.5 Gb/s, 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| jitter_2g5_10u (project): dj_ui at 2.5 Gb/s, 10 uA pp | at most 0.2 | 0.0374 | 0.0879 | 0.0864 | 0.0646 | 0.0336 | core extracted |
 | transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted |
 | bandwidth: -3 dB, MHz | at least 450 | 1009 | 693.5 | 717.8 | 752.5 | 1183 | core extracted |
 | core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1021 | 699.8 | 714.8 | 739.1 | 1191 | extracted |
 | noise: input-referred to 450 MHz, nA rms | at most 200 | 94.3 | | | 90.4 | | core extracted |
+| noise_875m (project): input-referred to 875 MHz, nA rms | at most 200 | 114.5 | | | 113.3 | | core extracted |
+| noise_1g75 (project): input-referred to 1.75 GHz, nA rms | at most 200 | 147.2 | | | 141.0 | | core extracted |
 | tia_stability: phase margin, deg | at least 45 | 79.9 | 71.5 | 69.5 | 74.1 | 85.2 | core extracted |
 | la_stability: phase margin, deg | at least 45 | 70.6 | 72.4 | 75.3 | 71.8 | 72.6 | core extracted |
 | startup: settling from either rail, ns | at most 100 | 50.2 | 61.1 | 59.1 | 66.4 | 57.3 | core extracted |
@@ -68,6 +103,12 @@ model and of the logic.
 | dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic |
 | dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic |
 | threshold_error_ua (stretch): range over the 120 samples, uA | | | -0.22 to 0.36 over the three slow corners | | | | core extracted |
+
+The rows of 1.25 and 2.5 Gb/s and the two noise rows beside the locked one are newer than
+that CI run. Their figures come from `signoff sim signoff/nahrix.toml receiver_1g25 --corner
+tt,ss_cold,ss_cold_low_r,ss_hot,ff_cold -j 2`, the same for receiver_2g5, and `signoff sim
+signoff/nahrix.toml noise --corner tt` and `--corner ss_hot`, on commit 3665acf. Every one of
+them was met.
 
 The logic rows run once, with no analog corner, and stand in the tt column. The model bench
 ran 85 times (40 samples at ss_cold and at ss_hot, and the nominal run at each corner), and
@@ -222,6 +263,21 @@ signoff/rx_core.toml (DRC, LVS, extraction and the core bench) under half a minu
 Ten of the 120 calibration runs took 40.1 to 45.8 s with eight runs at a time, over the
 40 s budget. A lone nominal calibration run at ss_hot on the idle machine took 29.0 s
 (`signoff sim signoff/nahrix.toml calibration --corner ss_hot --samples 0 -j 1`).
+
+The 1.25 and 2.5 Gb/s benches are not yet in a CI run. On commit 3665acf, one run at a time
+at 20 uA pp (`signoff sim signoff/nahrix.toml BENCH --corner CORNER --at ipp=20u -j 1`) on
+the shared 8-core machine, with a load average of 2 to 8 from other work, the three receiver
+benches took these wall times:
+
+| bench | tt | ss_cold |
+|---|---|---|
+| receiver (622.08 Mb/s) | 57.4 s | 53.8 s |
+| receiver_1g25 | 42.9 s | 36.5 s |
+| receiver_2g5 | 39.5 s | 36.7 s |
+
+In the five-corner runs of the same commit, two at a time, the longest run was 57.5 s for
+receiver_1g25 (ss_hot) and 43.8 s for receiver_2g5 (ff_cold), read from the times of each
+run's files.
 
 `make test` of commit a2ff097, run in a clean clone under `taskset -c 0,1` so that signoff
 and ngspice had two cores, took 51 min 21 s, builds and pytest included, and ended in

@@ -4,6 +4,26 @@ Each entry is a failure met while the design was built, with its cause and the f
 figures are schematic figures from `signoff sim` runs of the bench named, unless an entry
 says that it read the extraction. The newest entries come first.
 
+## Revision: data rates
+
+The receiver at 1.25 and 2.5 Gb/s and the noise to 875 MHz and 1.75 GHz met every project
+row at every corner in their first runs (`signoff sim` on commit 3665acf with rx_core
+extracted, figures in the README's results), so no design failure is recorded here. The two
+entries below are bench hazards, each with the run that checks it.
+
+**Bit grid held as constants.** The post script held the 622.08 Mb/s UI and the data start
+as constants, so a deck at another rate would have been scored on the wrong grid without an
+error. Each stimulus now carries its UI, start, length and seed as parameters, the deck
+prints them beside its record, and the post script reads them from there and fails without
+them. In the post script's tests a synthetic 2.5 Gb/s record reads 0 bit errors and 0.100 UI
+of jitter with its own stimulus, and more than 50 bit errors with the 1.25 Gb/s one.
+
+**Time step at 2.5 Gb/s.** The receiver decks cap the time step at 100 ps, a quarter of the
+2.5 Gb/s UI, and the extractors interpolate the crossings linearly between time points. A
+trial of receiver_2g5 at tt and 20 uA pp with the step capped at 20 ps (`tran 100p 2.156u 0
+20p`) read dj_ui 0.0099 against 0.0129, no bit error in either, and took 131 s against 43 s.
+The coarser step adds about 0.003 UI, on the pessimistic side, so the decks keep 100 ps.
+
 ## Model, logic and flow
 
 **Mismatch draws follow the deck's order.** The kit draws each device's mismatch as the
