@@ -166,9 +166,9 @@ xfn vdd nd nbias vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=8
 * held nd near vss, and nd then recharged from one mirror unit for about 45 ns (ff, 0 C, 1.98 V,
 * high resistors).
 xfp vss nd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* follower load of 6.7 kohm, 127 uA at tt, puts the nbias pole near 50 MHz at ss_hot
-* A resistor, not a mirror: a short NMOS sink of about the same current raised the input noise at tt
-* from 96 to 119 nA. The resistor also helps to pull nbias down from vdd.
+* follower load of 6.7 kohm, 124 uA at tt, puts the nbias pole near 50 MHz at ss_hot
+* A resistor, not a mirror: in the first bias loop a short NMOS sink of about the same current
+* raised the input noise at tt by a quarter. The resistor also helps to pull nbias down from vdd.
 xrq nbias vss vss sky130_fd_pr__res_high_po w=1.41 l=28
 * 650 fF on nd gives 63.6 deg and 9.2 dB at ff_cold, where 390 fF gave 49.5 deg and 5.6 dB
 * The loop's phase reaches -180 deg near 70 MHz, where the follower's pole and the bias sink's

@@ -18,7 +18,7 @@ from nahrix.revision import revision  # noqa: E402
 CONFIG = Path("signoff/crossings.toml")
 OUT = Path("build/crossings")
 DOCUMENT = Path("doc/crossings.md")
-BENCHES = ("ac", "stability", "startup", "dac", "noise", "coupling", "calibration")
+BENCHES = ("ac", "stability", "startup", "dac", "dac_loops", "noise", "coupling", "calibration")
 DEFAULT_JOBS = 3
 TIMEOUT_S = 1800
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
