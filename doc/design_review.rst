@@ -3,7 +3,9 @@ Design review
 
 The plan of the receiver was reviewed before any design work by readers who had only the
 requirements and the plan (R1 to R9). Two further cases came from a second reading of the
-plan (S1, S2), and four from the review of the revision after the first cut (R10 to R13).
+plan (S1, S2), four from the review of the revision after the first cut (R10 to R13), nine
+from the review of the drawn core (R14 to R22) and four from a reading of the plan's answer
+to it (R23 to R26, of which R26 concerns the drawn DAC and is not answered here).
 Each finding comes with a concrete failing case, and the plan carries every fix. The last
 column names the test or run that covers the finding today and says plainly what is not
 run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.toml in
@@ -24,7 +26,8 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        1.08 uA at ff_cold. A supply-referred reference moves by 2.1 times between ss_hot and
        ff_cold, and a nominal run never shows DNL.
      - A reference that does not follow the supply, a step of 0.48 uA at tt and 0.40 to
-       0.62 uA at every corner, a fixed sink of 4 units. Each unit has 7.2 um2 of gate
+       0.62 uA at every corner, a fixed sink of 4 units (7 units since the step was lowered
+       for R23). Each unit has 7.2 um2 of gate
        (W 0.6 L 12), not 12 um2, because the unit's gate area is bounded by the nbias loop.
        The first loop rang with 12.8 um2 units, and later trials of 9.8 and 12.8 um2 units
        took up to 124 ns to start against the 100 ns limit (design notes, section "Revision:
@@ -145,9 +148,9 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        0.3 fF and at least 10 dB.
      - The coupling bench at every corner in CI on the extraction, its parser tests in
        pytest, and the crossing ff, 85 C, 1.62 V with high resistors in `make crossings`.
-       The clean layout extracts no capacitor between rx_out and the input nets, so the
-       margin stands at its 100 dB ceiling. The planted layout fault must fail
-       coupling_input.
+       The clean layout extracts no capacitor between rx_out and the input nets. Since R22
+       the margin sums la_mid, LA2's output and rx_out, with no ceiling. The planted layout
+       fault must fail coupling_input.
    * - R12
      - medium
      - The offset in current is about 1.4 times larger at ss_cold_low_r than at ss_cold, and
@@ -164,3 +167,108 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        cal_comp and clk_buf, and the core bench loaded the same way.
      - Every bench of signoff/nahrix.toml runs rx_top's estimates with the extracted core
        in CI, and the core bench of signoff/rx_core.toml uses the same loads.
+   * - R14
+     - high
+     - dac_step_mismatch ran at ff_cold only, while the nominal step is largest at
+       ss_cold_low_r (0.599 uA), where 40 samples reached 0.725 uA against 0.75.
+     - The row runs at ff_cold and ss_cold_low_r, and the largest step over mismatch is
+       held within 0.675 uA at both by a lower step and a smaller gain spread (R23, R25).
+     - dac_step_mismatch at ff_cold and ss_cold_low_r (40 samples each) in CI.
+   * - R15
+     - high
+     - model_agreement ran at ss_cold and ss_hot, not at ss_cold_low_r, where the offset
+       sigma is largest.
+     - The row runs at the three slow corners.
+     - model_agreement at ss_cold, ss_cold_low_r and ss_hot (40 samples each) in CI.
+   * - R16
+     - high
+     - cal_dac holds two feedback loops, the reference's error amplifier and the nbias
+       follower loop, and no bench showed either one's stability (the nbias loop read
+       49.5 deg and 5.6 dB at ff_cold when opened by hand).
+     - Both loops open at ports of cal_dac (pbias_drv to pbias, nd_drv to nd), strapped in
+       rx_open. The bench dac_loops reads each loop's phase and gain margin by double
+       injection. 650 fF on nd and a resistor-fed amplifier tail hold both loops above
+       55 deg and 9 dB.
+     - The project rows dac_ref_phase_margin, dac_ref_gain_margin, dac_bias_phase_margin and
+       dac_bias_gain_margin (at least 45 deg and 6 dB) at every corner in CI, and dac_loops
+       at the four crossings of `make crossings`, outside CI.
+   * - R17
+     - medium
+     - The startup bench held code 32, so LA2 ended 12 to 64 mV from vref, and a run stuck
+       with the reference off failed only on time.
+     - The bench finds the corner's balance code with the trim search first, releases both
+       transients there with the half step on, reads LA2 against vref, and reports a run
+       that never landed when the two runs end more than 1% apart in sink current or 5 mV
+       apart at rx_in, LA2 against vref or vref.
+     - startup, startup_end_current and startup_end_voltage at every corner in CI, and the
+       planted fault startup_pulldown_missing, which must fail startup.
+   * - R18
+     - medium
+     - Both rows of rx_core ended 0.29 um past one dummy gate, and Magic writes no SA or SB,
+       so the stress shift of the null at rx_in (0.36 uA at tt, 0.51 uA at ss_cold_low_r)
+       never reached a simulation.
+     - Five dummy gates at every row end, so every matched gate is at least 3.49 um from
+       its diffusion edge. The layout script prints the smallest distance and stops below
+       3 um.
+     - `make layout` in CI (through signoff/rx_core.toml), and one run of tools/stress_null.py
+       outside CI, which put the drawn SA and SB into a copy of the extraction: 0.084 uA at
+       tt and 0.124 uA at ss_cold_low_r (design notes, section "Revision: layout and
+       benches").
+   * - R19
+     - medium
+     - The coupling bench passed the schematic netlist, the datasheet marked rows met from
+       partial values, its eye opening could not read closed, and the flow script passed
+       unconstrained endpoints.
+     - Each refuses: the coupling bench needs coupling capacitance between signal nets, the
+       datasheet takes a row's status from the sign-off report and marks a row with a
+       missing corner or sample incomplete, the eye opening splits the levels by the bits
+       that were sent, and the flow fails on unconstrained or unclocked endpoints.
+     - pytest (test_coupling, test_datasheet, test_flow), each with a failing input.
+   * - R20
+     - medium
+     - The span rows held at nominal only. Over mismatch the step spread by about 5.5%, and
+       one sample's code 63 reached only 23.6 uA.
+     - Span rows over the 40 mismatch samples at ss_cold, ss_cold_low_r, ss_hot and ff_cold,
+       with the targets of R24.
+     - dac_range_low_mismatch and dac_range_high_mismatch at those four corners in CI.
+   * - R21
+     - low
+     - Dropping abs from the model bench's code_error, the 10 uA error rate computed at
+       20 uA, the worst error rate taken with min and a yield set to 1.0 all passed pytest.
+     - Known-answer tests with unequal values in both orders and a distribution with a
+       known yield below 1.
+     - pytest (test_model, test_yield). Each slip was tried on a scratch copy and failed a
+       test (design notes, section "Revision: benches that must be able to fail").
+   * - R22
+     - low
+     - The chain margin covered rx_out only and printed a 100 dB ceiling, while la_mid
+       couples 0.69 fF to rx_in.
+     - The margin sums the loops of la_mid, LA2's output and rx_out through each node's own
+       transfer and coupling to rx_in and tia_fb, with no ceiling.
+     - chain_margin at every corner in CI on the extraction, and test_coupling.
+   * - R23
+     - high
+     - At the landed step the carries' DNL alone used the margin from 0.593 to 0.675 uA, and
+       larger units cost the nbias loop its phase margin.
+     - The step is lowered by about 16% (0.50 uA at ss_cold_low_r and ff_cold) with a
+       17-unit bias sink and a smaller reference spread (R25), and the fixed sink grows to
+       7 units so that both nominal span ends stay inside 1 to 62.
+     - dac_step_mismatch at ff_cold and ss_cold_low_r, and dac_range_low and dac_range_high
+       at every corner, in CI.
+   * - R24
+     - high
+     - Span rows over mismatch with the bound S would count the DAC's own spread twice,
+       since the threshold at the reset code already holds it.
+     - A project row bounds the front end's own offset (the threshold at the reset code less
+       the DAC's code-32 current at the dac_out tap) by S_fe = 1.8 uA, and the span rows over
+       mismatch use 15 uA less and plus 4 S_fe.
+     - fe_offset_sigma from the model bench's 40 samples at the three slow corners, in CI.
+   * - R25
+     - high
+     - The PMOS mirror and the amplifier's loads carried 45% and 41% of the step's variance,
+       so a larger input pair alone could not bring the gain spread to 4%.
+     - Source resistors on every mirror unit and on the amplifier's lvt loads lower their
+       gm/ID, and the input pair doubles to 16 um2. The step's sigma over the 40 draws fell
+       from 5.5% to 2.2% at ss_cold_low_r and 2.6% at ff_cold.
+     - dac_step_mismatch and the span rows over mismatch in CI; the step's spread per
+       attempt in the design notes, section "Revision: calibration DAC over mismatch".

@@ -11,7 +11,7 @@ The five corners of the specification pair slow transistors with high or low res
 | ff_cold_high_r | ff | 1.98 | 0 | high |
 | ss_hot_low_r | ss | 1.62 | 85 | low |
 
-The last run, on commit 918d08b and 2026-12-25, made 28 bench runs, 3 at a time. Of these, 0 failed to run, and 0 row verdicts were other than met. The runs simulated these netlists:
+The last run, on commit c82769d plus uncommitted changes and 2026-12-25, made 32 bench runs, 3 at a time. Of these, 0 failed to run, and 0 row verdicts were other than met. The runs simulated these netlists:
 
 | cell | netlist |
 |---|---|
@@ -30,49 +30,65 @@ Conditions: ff, 1.62 V, 85 C, low resistors and capacitors.
 |---|---|---|---|
 | ac | trim_code | 23 | no row |
 | ac | zt_dbohm | 68.778 | transimpedance: met on the schematic (at least 64) |
-| ac | zr_1m | 99.545 | no row |
-| ac | f3db | 9.8641e+08 | no row |
-| ac | zr_max | 99.545 | no row |
-| ac | bw_mhz | 986.41 | bandwidth: met on the schematic (at least 450) |
+| ac | zr_1m | 99.421 | no row |
+| ac | f3db | 9.8749e+08 | no row |
+| ac | zr_max | 99.421 | no row |
+| ac | bw_mhz | 987.49 | bandwidth: met on the schematic (at least 450) |
 | ac | peaking_db | -0.00017 | no row |
-| ac | chain_dbohm | 99.545 | no row |
+| ac | chain_dbohm | 99.421 | no row |
 | stability | trim_code | 23 | no row |
-| stability | ph_t | -95.751 | no row |
-| stability | gmax_t | 19.997 | no row |
-| stability | ph_l | -104.95 | no row |
-| stability | gmax_l | 14.158 | no row |
-| stability | tia_pm_deg | 84.249 | tia_stability: met on the schematic (at least 45) |
-| stability | la_pm_deg | 75.053 | la_stability: met on the schematic (at least 45) |
-| startup | landed | 1.2735e-08..4.981e-08 | no row |
-| startup | iref_end | 0.066064 | no row |
-| startup | ref_landed | 4.1074e-08..4.9836e-08 | no row |
-| startup | isink_end | 1.9984e-05 | no row |
-| startup | dac_landed | 5.0451e-08..5.2799e-08 | no row |
-| startup | inverter_ns | 49.81 | no row |
-| startup | reference_ns | 49.836 | no row |
-| startup | dac_ns | 52.799 | no row |
-| startup | settle_ns | 52.799 | startup: met on the schematic (at most 100) |
-| dac | code_low | 5.0041 | no row |
-| dac | code_high | 41.037 | no row |
-| dac | lsb_max_ua | 0.55565 | dac_step: met on the schematic (at most 0.75) |
-| dac | step_ua | 0.55509 | no row |
-| dac | half_ua | 0.26325 | no row |
-| dac | idd_ua | 216.94 | no row |
-| dac | code_low (offset_bound=2.5u) | 5.0041 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high (offset_bound=2.5u) | 41.037 | dac_range_high: met on the schematic (at most 62) |
-| dac | lsb_max_ua (offset_bound=2.5u) | 0.55565 | no row |
-| dac | step_ua (offset_bound=2.5u) | 0.55509 | no row |
-| dac | half_ua (offset_bound=2.5u) | 0.26325 | no row |
-| dac | idd_ua (offset_bound=2.5u) | 216.94 | no row |
+| stability | ph_t | -95.862 | no row |
+| stability | gmax_t | 20.002 | no row |
+| stability | ph_l | -105.05 | no row |
+| stability | gmax_l | 14.168 | no row |
+| stability | tia_pm_deg | 84.138 | tia_stability: met on the schematic (at least 45) |
+| stability | la_pm_deg | 74.954 | la_stability: met on the schematic (at least 45) |
+| startup | trim_code | 23 | no row |
+| startup | landed | 1.2732e-08..5.3122e-08 | no row |
+| startup | vin_end | 0.811 | no row |
+| startup | la2_end | -0.00016938 | no row |
+| startup | vref_end | 0.811 | no row |
+| startup | iref_end | 0.060472 | no row |
+| startup | ref_landed | 2.959e-08..5.766e-08 | no row |
+| startup | isink_end | 1.4982e-05 | no row |
+| startup | dac_landed | 5.4649e-08..6.2523e-08 | no row |
+| startup | end_current_pct | 0 | startup_end_current: met on the schematic (at most 1) |
+| startup | end_mv | 0 | startup_end_voltage: met on the schematic (at most 5) |
+| startup | inverter_ns | 53.122 | no row |
+| startup | reference_ns | 57.66 | no row |
+| startup | dac_ns | 62.523 | no row |
+| startup | settle_ns | 62.523 | startup: met on the schematic (at most 100) |
+| dac | code_low | 3.1688 | no row |
+| dac | code_high | 43.85 | no row |
+| dac | lsb_max_ua | 0.49215 | dac_step: met on the schematic (at most 0.75) |
+| dac | step_ua | 0.49166 | no row |
+| dac | half_ua | 0.23217 | no row |
+| dac | idd_ua | 212.48 | no row |
+| dac | code_low (offset_bound=2.5u) | 3.1688 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 43.85 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.49215 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.49166 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.23217 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 212.48 | no row |
+| dac_loops | ph_unity | -113.8..-105.01 | no row |
+| dac_loops | f_unity | 1.0322e+07..1.3464e+07 | no row |
+| dac_loops | f_180 | 6.0939e+07..6.2051e+07 | no row |
+| dac_loops | gain_180 | -15.455..-10.038 | no row |
+| dac_loops | ref_pm_deg | 74.986 | dac_ref_phase_margin: met on the schematic (at least 45) |
+| dac_loops | ref_gm_db | 15.455 | dac_ref_gain_margin: met on the schematic (at least 6) |
+| dac_loops | nbias_pm_deg | 66.198 | dac_bias_phase_margin: met on the schematic (at least 45) |
+| dac_loops | nbias_gm_db | 10.038 | dac_bias_gain_margin: met on the schematic (at least 6) |
 | noise | trim_code | 23 | no row |
-| noise | in_rms_na | 102.97 | noise: met on the schematic (at most 200) |
+| noise | in_rms_na | 86.526 | noise: met on the schematic (at most 200) |
+| noise | in_rms_875m_na | 112.56 | noise_875m: met on the schematic (at most 200) |
+| noise | in_rms_1g75_na | 153.51 | noise_1g75: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
 | coupling | c_tia_out_ff | 0 | coupling_tia_out: met (at most 0.3) |
-| coupling | chain_gm_db | 100 | chain_margin: met (at least 10) |
-| calibration | cross_pre | 9.7163e-07 | no row |
-| calibration | cross_post | 3.4596e-06 | no row |
-| calibration | pre_err_ua | 5.0071 | no row |
-| calibration | thr_err_ua | 0.28101 | no row |
+| coupling | chain_gm_db | 33.344 | chain_margin: met (at least 10) |
+| calibration | cross_pre | 9.4847e-07 | no row |
+| calibration | cross_post | 3.4536e-06 | no row |
+| calibration | pre_err_ua | 4.1963 | no row |
+| calibration | thr_err_ua | 0.010605 | no row |
 | calibration | thr_ok | 1 | no row |
 | calibration | cal_code | 23 | no row |
 
@@ -82,53 +98,69 @@ Conditions: ff, 1.62 V, 85 C, high resistors and capacitors.
 
 | bench | figure | value | row verdict |
 |---|---|---|---|
-| ac | trim_code | 31 | no row |
+| ac | trim_code | 33 | no row |
 | ac | zt_dbohm | 71.334 | transimpedance: met on the schematic (at least 64) |
-| ac | zr_1m | 104.43 | no row |
-| ac | f3db | 8.1651e+08 | no row |
-| ac | zr_max | 104.43 | no row |
-| ac | bw_mhz | 816.51 | bandwidth: met on the schematic (at least 450) |
-| ac | peaking_db | -0.0003 | no row |
-| ac | chain_dbohm | 104.43 | no row |
-| stability | trim_code | 31 | no row |
-| stability | ph_t | -93.822 | no row |
-| stability | gmax_t | 20.005 | no row |
-| stability | ph_l | -106.03 | no row |
-| stability | gmax_l | 13.533 | no row |
-| stability | tia_pm_deg | 86.178 | tia_stability: met on the schematic (at least 45) |
-| stability | la_pm_deg | 73.973 | la_stability: met on the schematic (at least 45) |
-| startup | landed | 1.5385e-08..6.0845e-08 | no row |
-| startup | iref_end | 0.066184 | no row |
-| startup | ref_landed | 3.953e-08..5.3006e-08 | no row |
-| startup | isink_end | 1.5046e-05 | no row |
-| startup | dac_landed | 5.8489e-08..6.2264e-08 | no row |
-| startup | inverter_ns | 60.845 | no row |
-| startup | reference_ns | 53.006 | no row |
-| startup | dac_ns | 62.264 | no row |
-| startup | settle_ns | 62.264 | startup: met on the schematic (at most 100) |
-| dac | code_low | 7.9644 | no row |
-| dac | code_high | 55.822 | no row |
-| dac | lsb_max_ua | 0.41867 | dac_step: met on the schematic (at most 0.75) |
-| dac | step_ua | 0.41792 | no row |
-| dac | half_ua | 0.19652 | no row |
-| dac | idd_ua | 171.92 | no row |
-| dac | code_low (offset_bound=2.5u) | 7.9644 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high (offset_bound=2.5u) | 55.822 | dac_range_high: met on the schematic (at most 62) |
-| dac | lsb_max_ua (offset_bound=2.5u) | 0.41867 | no row |
-| dac | step_ua (offset_bound=2.5u) | 0.41792 | no row |
-| dac | half_ua (offset_bound=2.5u) | 0.19652 | no row |
-| dac | idd_ua (offset_bound=2.5u) | 171.92 | no row |
-| noise | trim_code | 31 | no row |
-| noise | in_rms_na | 93.411 | noise: met on the schematic (at most 200) |
+| ac | zr_1m | 104.62 | no row |
+| ac | f3db | 8.0971e+08 | no row |
+| ac | zr_max | 104.62 | no row |
+| ac | bw_mhz | 809.71 | bandwidth: met on the schematic (at least 450) |
+| ac | peaking_db | -0.0004 | no row |
+| ac | chain_dbohm | 104.62 | no row |
+| stability | trim_code | 33 | no row |
+| stability | ph_t | -93.906 | no row |
+| stability | gmax_t | 20.001 | no row |
+| stability | ph_l | -105.75 | no row |
+| stability | gmax_l | 13.521 | no row |
+| stability | tia_pm_deg | 86.094 | tia_stability: met on the schematic (at least 45) |
+| stability | la_pm_deg | 74.253 | la_stability: met on the schematic (at least 45) |
+| startup | trim_code | 33 | no row |
+| startup | landed | 1.5217e-08..7.5836e-08 | no row |
+| startup | vin_end | 0.811 | no row |
+| startup | la2_end | -1.5346e-05..-1.5346e-05 | no row |
+| startup | vref_end | 0.811 | no row |
+| startup | iref_end | 0.060839 | no row |
+| startup | ref_landed | 4.7727e-08..5.4609e-08 | no row |
+| startup | isink_end | 1.4999e-05 | no row |
+| startup | dac_landed | 7.6504e-08..7.6733e-08 | no row |
+| startup | end_current_pct | 0 | startup_end_current: met on the schematic (at most 1) |
+| startup | end_mv | 0 | startup_end_voltage: met on the schematic (at most 5) |
+| startup | inverter_ns | 75.836 | no row |
+| startup | reference_ns | 54.609 | no row |
+| startup | dac_ns | 76.733 | no row |
+| startup | settle_ns | 76.733 | startup: met on the schematic (at most 100) |
+| dac | code_low | 6.488 | no row |
+| dac | code_high | 60.456 | no row |
+| dac | lsb_max_ua | 0.37135 | dac_step: met on the schematic (at most 0.75) |
+| dac | step_ua | 0.37063 | no row |
+| dac | half_ua | 0.17373 | no row |
+| dac | idd_ua | 165.78 | no row |
+| dac | code_low (offset_bound=2.5u) | 6.488 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 60.456 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.37135 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.37063 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.17373 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 165.78 | no row |
+| dac_loops | ph_unity | -113.02..-109.32 | no row |
+| dac_loops | f_unity | 7.2428e+06..1.4129e+07 | no row |
+| dac_loops | f_180 | 5.2503e+07..5.4055e+07 | no row |
+| dac_loops | gain_180 | -14.896..-11.829 | no row |
+| dac_loops | ref_pm_deg | 66.982 | dac_ref_phase_margin: met on the schematic (at least 45) |
+| dac_loops | ref_gm_db | 14.896 | dac_ref_gain_margin: met on the schematic (at least 6) |
+| dac_loops | nbias_pm_deg | 70.684 | dac_bias_phase_margin: met on the schematic (at least 45) |
+| dac_loops | nbias_gm_db | 11.829 | dac_bias_gain_margin: met on the schematic (at least 6) |
+| noise | trim_code | 33 | no row |
+| noise | in_rms_na | 81.506 | noise: met on the schematic (at most 200) |
+| noise | in_rms_875m_na | 106.41 | noise_875m: met on the schematic (at most 200) |
+| noise | in_rms_1g75_na | 138.47 | noise_1g75: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
 | coupling | c_tia_out_ff | 0 | coupling_tia_out: met (at most 0.3) |
-| coupling | chain_gm_db | 100 | chain_margin: met (at least 10) |
-| calibration | cross_pre | 8.3067e-07 | no row |
-| calibration | cross_post | 3.4502e-06 | no row |
-| calibration | pre_err_ua | 0.073338 | no row |
-| calibration | thr_err_ua | -0.14136 | no row |
+| coupling | chain_gm_db | 31.445 | chain_margin: met (at least 10) |
+| calibration | cross_pre | 8.1376e-07 | no row |
+| calibration | cross_post | 3.4541e-06 | no row |
+| calibration | pre_err_ua | -0.51857 | no row |
+| calibration | thr_err_ua | 0.03342 | no row |
 | calibration | thr_ok | 1 | no row |
-| calibration | cal_code | 31 | no row |
+| calibration | cal_code | 33 | no row |
 
 ## ff_cold_high_r
 
@@ -136,53 +168,69 @@ Conditions: ff, 1.98 V, 0 C, high resistors and capacitors.
 
 | bench | figure | value | row verdict |
 |---|---|---|---|
-| ac | trim_code | 31 | no row |
+| ac | trim_code | 32 | no row |
 | ac | zt_dbohm | 71.062 | transimpedance: met on the schematic (at least 64) |
-| ac | zr_1m | 107.76 | no row |
-| ac | f3db | 9.3608e+08 | no row |
-| ac | zr_max | 107.76 | no row |
-| ac | bw_mhz | 936.08 | bandwidth: met on the schematic (at least 450) |
+| ac | zr_1m | 107.74 | no row |
+| ac | f3db | 9.371e+08 | no row |
+| ac | zr_max | 107.74 | no row |
+| ac | bw_mhz | 937.1 | bandwidth: met on the schematic (at least 450) |
 | ac | peaking_db | -0.0003 | no row |
-| ac | chain_dbohm | 107.76 | no row |
-| stability | trim_code | 31 | no row |
-| stability | ph_t | -92.748 | no row |
+| ac | chain_dbohm | 107.75 | no row |
+| stability | trim_code | 32 | no row |
+| stability | ph_t | -92.806 | no row |
 | stability | gmax_t | 20.614 | no row |
 | stability | ph_l | -107.53 | no row |
 | stability | gmax_l | 13.49 | no row |
-| stability | tia_pm_deg | 87.252 | tia_stability: met on the schematic (at least 45) |
-| stability | la_pm_deg | 72.469 | la_stability: met on the schematic (at least 45) |
-| startup | landed | 1.1275e-08..7.3441e-08 | no row |
-| startup | iref_end | 0.051691 | no row |
-| startup | ref_landed | 4.7932e-08..4.8493e-08 | no row |
-| startup | isink_end | 1.5083e-05 | no row |
-| startup | dac_landed | 6.9409e-08..7.1627e-08 | no row |
-| startup | inverter_ns | 73.441 | no row |
-| startup | reference_ns | 48.493 | no row |
-| startup | dac_ns | 71.627 | no row |
-| startup | settle_ns | 73.441 | startup: met on the schematic (at most 100) |
-| dac | code_low | 7.9354 | no row |
-| dac | code_high | 55.679 | no row |
-| dac | lsb_max_ua | 0.42005 | dac_step: met on the schematic (at most 0.75) |
-| dac | step_ua | 0.41891 | no row |
-| dac | half_ua | 0.20126 | no row |
-| dac | idd_ua | 182.29 | no row |
-| dac | code_low (offset_bound=2.5u) | 7.9354 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high (offset_bound=2.5u) | 55.679 | dac_range_high: met on the schematic (at most 62) |
-| dac | lsb_max_ua (offset_bound=2.5u) | 0.42005 | no row |
-| dac | step_ua (offset_bound=2.5u) | 0.41891 | no row |
-| dac | half_ua (offset_bound=2.5u) | 0.20126 | no row |
-| dac | idd_ua (offset_bound=2.5u) | 182.29 | no row |
-| noise | trim_code | 31 | no row |
-| noise | in_rms_na | 91.03 | noise: met on the schematic (at most 200) |
+| stability | tia_pm_deg | 87.195 | tia_stability: met on the schematic (at least 45) |
+| stability | la_pm_deg | 72.472 | la_stability: met on the schematic (at least 45) |
+| startup | trim_code | 32 | no row |
+| startup | landed | 1.0825e-08..7.3676e-08 | no row |
+| startup | vin_end | 0.93678 | no row |
+| startup | la2_end | -0.003775 | no row |
+| startup | vref_end | 0.93671 | no row |
+| startup | iref_end | 0.047699 | no row |
+| startup | ref_landed | 4.4169e-08..6.2788e-08 | no row |
+| startup | isink_end | 1.4836e-05 | no row |
+| startup | dac_landed | 4.991e-08..7.2488e-08 | no row |
+| startup | end_current_pct | 0 | startup_end_current: met on the schematic (at most 1) |
+| startup | end_mv | 0 | startup_end_voltage: met on the schematic (at most 5) |
+| startup | inverter_ns | 73.676 | no row |
+| startup | reference_ns | 62.788 | no row |
+| startup | dac_ns | 72.488 | no row |
+| startup | settle_ns | 73.676 | startup: met on the schematic (at most 100) |
+| dac | code_low | 6.3032 | no row |
+| dac | code_high | 59.537 | no row |
+| dac | lsb_max_ua | 0.37734 | dac_step: met on the schematic (at most 0.75) |
+| dac | step_ua | 0.37576 | no row |
+| dac | half_ua | 0.18012 | no row |
+| dac | idd_ua | 159.8 | no row |
+| dac | code_low (offset_bound=2.5u) | 6.3032 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 59.537 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.37734 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.37576 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.18012 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 159.8 | no row |
+| dac_loops | ph_unity | -126.84..-111.76 | no row |
+| dac_loops | f_unity | 8.984e+06..2.8095e+07 | no row |
+| dac_loops | f_180 | 5.6158e+07..7.9673e+07 | no row |
+| dac_loops | gain_180 | -13.221..-11.051 | no row |
+| dac_loops | ref_pm_deg | 53.155 | dac_ref_phase_margin: met on the schematic (at least 45) |
+| dac_loops | ref_gm_db | 13.221 | dac_ref_gain_margin: met on the schematic (at least 6) |
+| dac_loops | nbias_pm_deg | 68.245 | dac_bias_phase_margin: met on the schematic (at least 45) |
+| dac_loops | nbias_gm_db | 11.051 | dac_bias_gain_margin: met on the schematic (at least 6) |
+| noise | trim_code | 32 | no row |
+| noise | in_rms_na | 74.71 | noise: met on the schematic (at most 200) |
+| noise | in_rms_875m_na | 98.132 | noise_875m: met on the schematic (at most 200) |
+| noise | in_rms_1g75_na | 128.21 | noise_1g75: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
 | coupling | c_tia_out_ff | 0 | coupling_tia_out: met (at most 0.3) |
-| coupling | chain_gm_db | 100 | chain_margin: met (at least 10) |
-| calibration | cross_pre | 8.3155e-07 | no row |
-| calibration | cross_post | 3.4509e-06 | no row |
-| calibration | pre_err_ua | 0.10411 | no row |
-| calibration | thr_err_ua | -0.10869 | no row |
+| coupling | chain_gm_db | 28.996 | chain_margin: met (at least 10) |
+| calibration | cross_pre | 8.1933e-07 | no row |
+| calibration | cross_post | 3.4503e-06 | no row |
+| calibration | pre_err_ua | -0.32334 | no row |
+| calibration | thr_err_ua | -0.13762 | no row |
 | calibration | thr_ok | 1 | no row |
-| calibration | cal_code | 31 | no row |
+| calibration | cal_code | 32 | no row |
 
 ## ss_hot_low_r
 
@@ -192,48 +240,64 @@ Conditions: ss, 1.62 V, 85 C, low resistors and capacitors.
 |---|---|---|---|
 | ac | trim_code | 21 | no row |
 | ac | zt_dbohm | 68.815 | transimpedance: met on the schematic (at least 64) |
-| ac | zr_1m | 100.18 | no row |
-| ac | f3db | 7.7259e+08 | no row |
-| ac | zr_max | 100.18 | no row |
-| ac | bw_mhz | 772.59 | bandwidth: met on the schematic (at least 450) |
-| ac | peaking_db | -0.0004 | no row |
-| ac | chain_dbohm | 100.18 | no row |
+| ac | zr_1m | 100.21 | no row |
+| ac | f3db | 7.8083e+08 | no row |
+| ac | zr_max | 100.21 | no row |
+| ac | bw_mhz | 780.83 | bandwidth: met on the schematic (at least 450) |
+| ac | peaking_db | -0.0003 | no row |
+| ac | chain_dbohm | 100.21 | no row |
 | stability | trim_code | 21 | no row |
-| stability | ph_t | -107.93 | no row |
-| stability | gmax_t | 23.779 | no row |
-| stability | ph_l | -105.53 | no row |
-| stability | gmax_l | 19.148 | no row |
-| stability | tia_pm_deg | 72.065 | tia_stability: met on the schematic (at least 45) |
-| stability | la_pm_deg | 74.475 | la_stability: met on the schematic (at least 45) |
-| startup | landed | 1.7193e-08..4.7523e-08 | no row |
-| startup | iref_end | 0.065864 | no row |
-| startup | ref_landed | 5.3373e-08..6.2836e-08 | no row |
-| startup | isink_end | 2.1188e-05 | no row |
-| startup | dac_landed | 5.815e-08..5.9083e-08 | no row |
-| startup | inverter_ns | 47.523 | no row |
-| startup | reference_ns | 62.836 | no row |
-| startup | dac_ns | 59.083 | no row |
-| startup | settle_ns | 62.836 | startup: met on the schematic (at most 100) |
-| dac | code_low | 4.4979 | no row |
-| dac | code_high | 38.478 | no row |
-| dac | lsb_max_ua | 0.59315 | dac_step: met on the schematic (at most 0.75) |
-| dac | step_ua | 0.5885 | no row |
-| dac | half_ua | 0.28208 | no row |
-| dac | idd_ua | 212.36 | no row |
-| dac | code_low (offset_bound=2.5u) | 4.4979 | dac_range_low: met on the schematic (at least 1) |
-| dac | code_high (offset_bound=2.5u) | 38.478 | dac_range_high: met on the schematic (at most 62) |
-| dac | lsb_max_ua (offset_bound=2.5u) | 0.59315 | no row |
-| dac | step_ua (offset_bound=2.5u) | 0.5885 | no row |
-| dac | half_ua (offset_bound=2.5u) | 0.28208 | no row |
-| dac | idd_ua (offset_bound=2.5u) | 212.36 | no row |
+| stability | ph_t | -108.01 | no row |
+| stability | gmax_t | 23.778 | no row |
+| stability | ph_l | -105.37 | no row |
+| stability | gmax_l | 19.145 | no row |
+| stability | tia_pm_deg | 71.989 | tia_stability: met on the schematic (at least 45) |
+| stability | la_pm_deg | 74.626 | la_stability: met on the schematic (at least 45) |
+| startup | trim_code | 21 | no row |
+| startup | landed | 1.4793e-09..6.2864e-08 | no row |
+| startup | vin_end | 0.84947 | no row |
+| startup | la2_end | 0.00060052 | no row |
+| startup | vref_end | 0.84949 | no row |
+| startup | iref_end | 0.061436 | no row |
+| startup | ref_landed | 3.2524e-08..7.0688e-08 | no row |
+| startup | isink_end | 1.5091e-05 | no row |
+| startup | dac_landed | 6.3432e-08..7.8227e-08 | no row |
+| startup | end_current_pct | 0 | startup_end_current: met on the schematic (at most 1) |
+| startup | end_mv | 0 | startup_end_voltage: met on the schematic (at most 5) |
+| startup | inverter_ns | 62.864 | no row |
+| startup | reference_ns | 70.688 | no row |
+| startup | dac_ns | 78.227 | no row |
+| startup | settle_ns | 78.227 | startup: met on the schematic (at most 100) |
+| dac | code_low | 2.4356 | no row |
+| dac | code_high | 40.171 | no row |
+| dac | lsb_max_ua | 0.53447 | dac_step: met on the schematic (at most 0.75) |
+| dac | step_ua | 0.53 | no row |
+| dac | half_ua | 0.25309 | no row |
+| dac | idd_ua | 208.74 | no row |
+| dac | code_low (offset_bound=2.5u) | 2.4356 | dac_range_low: met on the schematic (at least 1) |
+| dac | code_high (offset_bound=2.5u) | 40.171 | dac_range_high: met on the schematic (at most 62) |
+| dac | lsb_max_ua (offset_bound=2.5u) | 0.53447 | no row |
+| dac | step_ua (offset_bound=2.5u) | 0.53 | no row |
+| dac | half_ua (offset_bound=2.5u) | 0.25309 | no row |
+| dac | idd_ua (offset_bound=2.5u) | 208.74 | no row |
+| dac_loops | ph_unity | -114.22..-100.05 | no row |
+| dac_loops | f_unity | 9.5193e+06..1.0301e+07 | no row |
+| dac_loops | f_180 | 5.4075e+07..6.189e+07 | no row |
+| dac_loops | gain_180 | -17.273..-10.042 | no row |
+| dac_loops | ref_pm_deg | 79.946 | dac_ref_phase_margin: met on the schematic (at least 45) |
+| dac_loops | ref_gm_db | 17.273 | dac_ref_gain_margin: met on the schematic (at least 6) |
+| dac_loops | nbias_pm_deg | 65.776 | dac_bias_phase_margin: met on the schematic (at least 45) |
+| dac_loops | nbias_gm_db | 10.042 | dac_bias_gain_margin: met on the schematic (at least 6) |
 | noise | trim_code | 21 | no row |
-| noise | in_rms_na | 98.392 | noise: met on the schematic (at most 200) |
+| noise | in_rms_na | 86.291 | noise: met on the schematic (at most 200) |
+| noise | in_rms_875m_na | 113.15 | noise_875m: met on the schematic (at most 200) |
+| noise | in_rms_1g75_na | 149.53 | noise_1g75: met on the schematic (at most 200) |
 | coupling | c_in_out_ff | 0 | coupling_input: met (at most 0.2) |
 | coupling | c_tia_out_ff | 0 | coupling_tia_out: met (at most 0.3) |
-| coupling | chain_gm_db | 100 | chain_margin: met (at least 10) |
-| calibration | cross_pre | 1.0064e-06 | no row |
-| calibration | cross_post | 3.4543e-06 | no row |
-| calibration | pre_err_ua | 6.2257 | no row |
-| calibration | thr_err_ua | 0.04188 | no row |
+| coupling | chain_gm_db | 33.724 | chain_margin: met (at least 10) |
+| calibration | cross_pre | 9.9165e-07 | no row |
+| calibration | cross_post | 3.4564e-06 | no row |
+| calibration | pre_err_ua | 5.7077 | no row |
+| calibration | thr_err_ua | 0.13962 | no row |
 | calibration | thr_ok | 1 | no row |
 | calibration | cal_code | 21 | no row |

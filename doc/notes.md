@@ -4,6 +4,76 @@ Each entry is a failure met while the design was built, with its cause and the f
 figures are schematic figures from `signoff sim` runs of the bench named, unless an entry
 says that it read the extraction. The newest entries come first.
 
+## Revision: calibration DAC over mismatch
+
+**Step spread over mismatch.** The landed DAC read a mean step of 0.593 uA and a largest step
+of 0.725 uA over the 40 mismatch samples at ss_cold_low_r, with a step sigma of 5.5%. Every sink
+copies one reference current, so the reference's error moves every step together: the PMOS
+mirror units carried about 45% of the step's variance, the amplifier's loads 41% and its input
+pair 13%. The mirror units and the loads now have source resistors of res_high_po, which lower
+their effective gm/ID, the loads are lvt devices so that their resistors fit in the headroom of
+ld, and the pair doubles to 16 um2. The attempts, each a `signoff sim signoff/nahrix.toml dac`
+run with its 40 samples and the loop and startup benches at the corners named, on the
+schematic:
+
+| attempt | step sigma, ss_cold_low_r / ff_cold | largest step, ss_cold_low_r / ff_cold (uA) | what failed |
+|---|---|---|---|
+| landed design | 5.5% / 5.4% | 0.725 / 0.683 | 0.675 uA budget |
+| mirror resistors, lvt loads with 67 kohm, 16 um2 pair, 18-unit bias sink | 1.7% / 2.1% | 0.575 / 0.611 | reference loop 42.8 deg and nbias loop 4.7 dB at ff_cold, start-up 134 ns at ff_cold, 25 uA past code 63 at ss_cold |
+| loads at 33 kohm | 2.0% / | 0.573 / | nbias loop 44.5 deg and 4.7 dB at ff_cold |
+| the design: 17-unit bias sink, 7 fixed units, resistor-fed tail, 650 fF on nd | 2.2% / 2.6% | 0.638 / 0.648 | |
+
+The lower step comes from the bias sink: with 17 units where there were 16, each sink carries
+1/17 of one mirror unit. 18 units read a step of 0.370 uA at ss_cold, which put 25 uA at code
+63.6, and 17 units read 0.382 uA there (25 uA at code 58.5 with 7 fixed units). The largest
+step over mismatch is now about 1.29 times the mean step, and almost all of that is the binary
+carries of the 7.2 um2 units. Sample 25 is the worst at both corners.
+
+**nbias loop margin.** With the mirror resistors in, the nbias loop read 44.5 deg and 4.7 dB
+at ff_cold on 390 fF. The loop's phase reaches -180 deg near 70 MHz, where the follower's pole
+and the bias sink's gate-to-drain feedthrough meet, so only a lower crossover helps. The
+capacitor on nd was swept at ff_cold with `signoff sim ... dac_loops` and `startup` on scratch
+copies of the netlist:
+
+| C on nd | nbias loop at ff_cold | start-up, ff_cold / tt |
+|---|---|---|
+| 390 fF | 44.5 deg, 4.7 dB | 67.6 / 70.9 ns |
+| 560 fF | 57.9 deg, 7.5 dB | 58.7 ns / |
+| 650 fF (the design) | 62.3 deg, 8.7 dB | 65.4 / 74.9 ns |
+| 780 fF | 66.8 deg, 10.2 dB | 73.2 / 88.8 ns |
+| 1 pF | 71.9 deg, 12.3 dB | 90.8 / 131.9 ns |
+| 1.35 pF | 76.5 deg, 14.8 dB | 141.0 / 197.0 ns |
+
+A smaller follower load (21.5 um in place of 28 um) moved the gain margin by 0.01 dB, so the
+follower current stays. The design reads 63.6 deg and 9.2 dB at ff_cold, under the plan's
+10 dB budget and above the 6 dB row.
+
+**nd charged from one mirror unit.** With 650 fF on nd, the start from 0 V at ss_cold waited
+78 ns for nd to charge from the degenerated mirror unit before the sinks conducted, and
+settle_ns read 102 to 116 ns at ss_cold. A kick device now pulls nd up while nbias sits low,
+and a sensor turns it off at about 0.5 V of nbias. ss_cold then read 79 ns.
+
+**Reference loop at ff_cold against start-up at ss_hot.** The degenerated loads lower the
+mirror pole at ld, and with the first cut's PMOS tail (gate on vss) the reference loop read
+48.0 deg at ff_cold. A capacitor from pbias to vdd bought the margin but slowed the reference
+at ss_hot, where the tail is weakest: 200 fF read 64.7 deg at ff_cold and a 131 ns start-up at
+ss_hot, 100 fF 58.0 deg and 110 ns, 50 fF 53.6 deg and 98 ns. The tail is now fed through a
+res_high_po resistor into its diode, whose current moves 2.5 times between ss_hot and ff_cold
+(5.9 to 14.8 uA), and pbias has no capacitor. The resistor's length was swept: 93 um read
+59.7 deg and 97.2 ns, 70 um (the design) 55.7 deg and 90.4 ns, 55 um 52.6 deg and 85.5 ns.
+
+**Start-up at balance.** The startup bench now holds the corner's balance code from the trim
+search, with the half step on, so LA2 lands on vref (0.75 mV from it at tt) and both runs end
+in the same state to the digits that ngspice prints. With the reference's start-up pull-down
+left out, the runs at ss_cold, ss_cold_low_r and ss_hot end 139 to 299 mV apart at LA2, and
+the bench reports them as never landed (800 ns). At tt and ff_cold the reference still starts
+without it. That slip is the planted fault startup_pulldown_missing.
+
+**Front-end offset against its bound.** The model bench prints the front end's own offset, the
+threshold at the reset code less the DAC's code-32 current at the dac_out tap. Its sigma over
+the 40 samples at ss_cold_low_r read 1.71 uA against S_fe = 1.8 uA, on the rx_core layout
+with five dummy gates at every row end. That corner keeps 5% to its bound.
+
 ## Revision: benches that must be able to fail
 
 **Coupling bench on the schematic.** Given the schematic netlist, the coupling bench found no
