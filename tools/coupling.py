@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from nahrix.batch import run_deck  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
 CELL = "rx_core"
@@ -35,7 +35,6 @@ RESOLUTION_F = 1e-18
 POINTS_PER_DECADE = 100
 START_HZ = 1e5
 STOP_HZ = 1e10
-FAILURE_WORDS = ("error", "singular", "failed", "aborted", "not found", "could not find")
 FINISHED = "coupling bench finished"
 
 SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
@@ -290,17 +289,7 @@ def simulate(folder, header, netlist, vdd, temp):
 
     print(f"coupling: ngspice started on {deck}", flush=True)
     start = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text().lower()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit status {result.returncode}, see {log}")
-    for word in FAILURE_WORDS:
-        if word in text:
-            raise SimulationError(f"'{word}' in {log}")
-    if FINISHED not in text:
-        raise SimulationError(f"control block did not finish, see {log}")
+    run_deck(deck, log, FINISHED, SimulationError)
     print(f"coupling: ngspice finished in {time.monotonic() - start:.1f} s", flush=True)
     return read_response(data)
 

@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from nahrix.batch import run_deck  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
 CELL = "rx_core"
@@ -23,7 +24,6 @@ DIFF = (65, 20)
 POLY = (66, 20)
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 SWEEP = (-4e-6, 4e-6, 1e-9)
-FAILURE_WORDS = ("error", "singular", "failed", "aborted", "not found", "could not find")
 FINISHED = "null sweep finished"
 MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -221,17 +221,7 @@ def simulate(folder, header, netlist, name):
     data.unlink(missing_ok=True)
     deck.write_text(build_deck(header, netlist, data))
     start = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text().lower()
-    if result.returncode != 0:
-        raise StressError(f"ngspice exit status {result.returncode}, see {log}")
-    for word in FAILURE_WORDS:
-        if word in text:
-            raise StressError(f"'{word}' in {log}")
-    if FINISHED not in text:
-        raise StressError(f"control block did not finish, see {log}")
+    run_deck(deck, log, FINISHED, StressError)
     try:
         sweep = read_wrdata(data, columns=("difference",), minimum_rows=100)
     except ValueError as error:
