@@ -1,5 +1,5 @@
 calibration DAC transfer into the TIA input
-.param imean=15u offset_bound=2.5u
+.param imean=15u offset_bound=2.5u fe_bound=1.8u
 
 * supplies and the photodiode at its mean current
 vdd vdd 0 {vdd}
@@ -32,8 +32,12 @@ xdac out b5 b4 b3 b2 b1 b0 half pbias pbias nd nd vdda 0 cal_dac
 vsense rx_in out 0
 
 * balance targets as nodes for the control section, the mean less and plus four offset bounds
+* The bound S holds the whole threshold spread and S_fe the front end's own offset, which a
+* mismatch sample's own DAC must span; one run serves both, so nominal and mismatch rows share it.
 vlow low 0 {imean - 4 * offset_bound}
 vhigh high 0 {imean + 4 * offset_bound}
+vlowfe low_fe 0 {imean - 4 * fe_bound}
+vhighfe high_fe 0 {imean + 4 * fe_bound}
 
 * core with its feedback straps
 xcore rx_in rx_in tia_out la_mid la_mid rx_out vref vdd 0 rx_core
@@ -57,6 +61,10 @@ let target_low = v(low)
 let target_high = v(high)
 set low = "$&target_low"
 set high = "$&target_high"
+let target_low_fe = v(low_fe)
+let target_high_fe = v(high_fe)
+set low_fe = "$&target_low_fe"
+set high_fe = "$&target_high_fe"
 
 setplot const
 let ioff = vector(64)
@@ -131,12 +139,14 @@ if $failed = 0
   let idd_ua = 1e6 * iddc[0]
 
   * interpolate the balance codes; outside the range, extend the line of the mean step
-  let targets = vector(2)
+  let targets = vector(4)
   let targets[0] = $low
   let targets[1] = $high
-  let balance = vector(2)
+  let targets[2] = $low_fe
+  let targets[3] = $high_fe
+  let balance = vector(4)
   let n = 0
-  while n < 2
+  while n < 4
     let it = targets[n]
     if it < ioff[0]
       let bal = (it - ioff[0]) / (step_ua * 1e-6)
@@ -156,8 +166,12 @@ if $failed = 0
   end
   let code_low = balance[0]
   let code_high = balance[1]
+  let code_low_fe = balance[2]
+  let code_high_fe = balance[3]
   echo "code_low = $&code_low"
   echo "code_high = $&code_high"
+  echo "code_low_fe = $&code_low_fe"
+  echo "code_high_fe = $&code_high_fe"
   echo "lsb_max_ua = $&lsb_max_ua"
   echo "step_ua = $&step_ua"
   echo "half_ua = $&half_ua"
