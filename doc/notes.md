@@ -48,6 +48,20 @@ A smaller follower load (21.5 um in place of 28 um) moved the gain margin by 0.0
 follower current stays. The design reads 63.6 deg and 9.2 dB at ff_cold, under the plan's
 10 dB budget and above the 6 dB row.
 
+**The nbias loop's 10 dB budget, three attempts.** Three more changes were run on scratch
+copies of the final design with `signoff sim ... dac`, `dac_loops` and `startup`; each bought
+gain margin with start-up time or gave too little, so none was kept:
+
+| attempt | nbias loop gain margin at ff_cold | what failed |
+|---|---|---|
+| unit cell W0.42 L17 in place of W0.6 L12 | 8.4 dB | start-up 131 ns at ss_hot; largest step 0.620 / 0.620 uA was better |
+| MIM on nd 19 um and 19.7 um wide in place of 18 um | 10.07 dB, 10.66 dB | start-up 102.5 ns and 111.8 ns at ss_hot |
+| native follower W80 in place of W40 | 9.31 dB | under the budget; W120 lies outside the native device's model bins |
+
+The loop keeps 9.2 dB at ff_cold and 9.5 dB at ss_cold_low_r, 3.2 dB and more above the 6 dB
+row, and 0.8 dB under the plan's budget; the start-up row (100 ns) is the limit that the
+budget trades against.
+
 **nd charged from one mirror unit.** With 650 fF on nd, the start from 0 V at ss_cold waited
 78 ns for nd to charge from the degenerated mirror unit before the sinks conducted, and
 settle_ns read 102 to 116 ns at ss_cold. A kick device now pulls nd up while nbias sits low,
