@@ -220,6 +220,17 @@ def test_missing_corner_or_sample_is_incomplete(tmp_path):
     assert lines["logic_bench"][6] == "met"
 
 
+def test_statistic_over_the_samples(tmp_path):
+    print("a sigma row written as one figure over its samples, as signoff writes it")
+    lines = statuses(run_folder(tmp_path / "whole", "datasheet_run_values_statistic.csv", "datasheet_report_pass.json"))
+    assert lines["offset_sigma"][6] == "met"
+    assert lines["offset_sigma"][2:5] == ["1.51", "uA", "tt err_max=1.5u, sigma of 2 samples"]
+    print("the same row over one of its two samples")
+    lines = statuses(run_folder(tmp_path / "short", "datasheet_run_values_statistic_short.csv",
+                                "datasheet_report_pass.json"))
+    assert lines["offset_sigma"][6] == "incomplete, no value at tt sample 2"
+
+
 def test_incomplete_and_failed(tmp_path):
     print("a failed row that also lacks a corner")
     lines = statuses(run_folder(tmp_path, "datasheet_run_values_partial.csv", "datasheet_report_fail.json"))

@@ -278,8 +278,15 @@ def missing_values(row, places, corners):
     combinations = math.prod(len(value) for value in row.get("at", {}).values() if isinstance(value, list))
     seen = collections.defaultdict(collections.Counter)
     for where in places:
+        corner = where.split()[0].rstrip(",")
         sample = re.search(r"\bsample (\d+)\b", where)
-        seen[where.split()[0]][int(sample.group(1)) if sample else 0] += 1
+        # a statistic over the samples, such as "ss_cold err_max=1.5u, sigma of 40 samples", holds each of them
+        statistic = re.search(r"\bof (\d+) samples\b", where)
+        if statistic:
+            for number in range(1, int(statistic.group(1)) + 1):
+                seen[corner][number] += 1
+        else:
+            seen[corner][int(sample.group(1)) if sample else 0] += 1
     wanted = range(1, row["samples"] + 1) if row.get("samples") else [0]
     missing = []
     for corner in expected_corners(row, corners):
