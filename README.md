@@ -52,79 +52,78 @@ and their runs end 8 UI after the last bit, which cuts their run time to 70 to 7
 
 ## Results
 
-The table comes from `bash .ci/run` in a clean clone of commit 383aadb on 2026-12-25. Both
-`signoff run signoff/rx_core.toml` and `signoff run signoff/nahrix.toml` ended in SIGNOFF
-PASS, every row was met, all four planted faults were caught, and signoff/pending was empty.
-Later commits changed the reporting of the scripts and the documents, and the coupling
-bench, whose chain margin is given below the table.
-rx_core is simulated from its extraction (capacitance only) in every bench, and the DAC,
-comparator and clock buffer from their schematics with estimated wire loads, as are the
-nets between blocks in rx_top. The column "source" says which, and marks the figures of the
-model and of the logic.
+The table comes from `bash .ci/run` in a clean clone of commit 0948535 on 2026-12-25, with an
+empty HOME. Both `signoff run signoff/rx_core.toml` and `signoff run signoff/nahrix.toml`
+ended in SIGNOFF PASS, all 47 spec items of nahrix and both of rx_core passed, all five planted
+faults were caught, and signoff/pending was empty. Each cell is the worst figure at that corner;
+where a row runs the 40 mismatch samples, the cell is the worst of the 40, and a sigma or a
+share is taken over the 40. rx_core is simulated from its extraction (capacitance only) in
+every bench, and the DAC, comparator and clock buffer from their schematics with estimated
+wire loads, as are the nets between blocks in rx_top. The column "source" says which, and
+marks the figures of the model and of the logic.
 
 | row | limit | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
 | receive_typ, ber: bit errors of 254 scored bits, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter: dj_ui, UI pp | at most 0.2 | 0.0025 | 0.0051 | 0.0179 | 0.0044 | 0.0035 | core extracted |
+| jitter: dj_ui, UI pp | at most 0.2 | 0.0052 | 0.0064 | 0.0203 | 0.0056 | 0.0080 | core extracted |
 | cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | core extracted |
-| power: mW while receiving | at most 20 | 5.93 | | | | | core extracted |
+| power: mW while receiving | at most 20 | 5.91 | | | | | core extracted |
 | ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | ber_1g25 (project): bit errors at 1.25 Gb/s, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_1g25 (project): dj_ui at 1.25 Gb/s, UI pp | at most 0.2 | 0.0027 | 0.0089 | 0.0325 | 0.0102 | 0.0058 | core extracted |
+| jitter_1g25 (project): dj_ui at 1.25 Gb/s, UI pp | at most 0.2 | 0.0079 | 0.0120 | 0.0372 | 0.0084 | 0.0129 | core extracted |
 | ber_1g25_10u (project): bit errors at 1.25 Gb/s, 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_1g25_10u (project): dj_ui at 1.25 Gb/s, 10 uA pp | at most 0.2 | 0.0138 | 0.0305 | 0.0430 | 0.0176 | 0.0149 | core extracted |
+| jitter_1g25_10u (project): dj_ui at 1.25 Gb/s, 10 uA pp | at most 0.2 | 0.0087 | 0.0369 | 0.0542 | 0.0294 | 0.0266 | core extracted |
 | ber_2g5 (project): bit errors at 2.5 Gb/s, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_2g5 (project): dj_ui at 2.5 Gb/s, UI pp | at most 0.2 | 0.0129 | 0.0648 | 0.0883 | 0.0563 | 0.0209 | core extracted |
+| jitter_2g5 (project): dj_ui at 2.5 Gb/s, UI pp | at most 0.2 | 0.0250 | 0.0712 | 0.0985 | 0.0588 | 0.0331 | core extracted |
 | ber_2g5_10u (project): bit errors at 2.5 Gb/s, 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_2g5_10u (project): dj_ui at 2.5 Gb/s, 10 uA pp | at most 0.2 | 0.0374 | 0.0879 | 0.0864 | 0.0646 | 0.0336 | core extracted |
+| jitter_2g5_10u (project): dj_ui at 2.5 Gb/s, 10 uA pp | at most 0.2 | 0.0266 | 0.1022 | 0.1101 | 0.0918 | 0.0586 | core extracted |
 | transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted |
-| bandwidth: -3 dB, MHz | at least 450 | 1009 | 693.5 | 717.8 | 752.5 | 1183 | core extracted |
-| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1021 | 699.8 | 714.8 | 739.1 | 1191 | extracted |
-| noise: input-referred to 450 MHz, nA rms | at most 200 | 94.3 | | | 90.4 | | core extracted |
-| noise_875m (project): input-referred to 875 MHz, nA rms | at most 200 | 114.5 | | | 113.3 | | core extracted |
-| noise_1g75 (project): input-referred to 1.75 GHz, nA rms | at most 200 | 147.2 | | | 141.0 | | core extracted |
-| tia_stability: phase margin, deg | at least 45 | 79.9 | 71.5 | 69.5 | 74.1 | 85.2 | core extracted |
-| la_stability: phase margin, deg | at least 45 | 70.6 | 72.4 | 75.3 | 71.8 | 72.6 | core extracted |
-| startup: settling from either rail, ns | at most 100 | 50.2 | 61.1 | 59.1 | 66.4 | 57.3 | core extracted |
-| dac_step: largest step, uA | at most 0.75 | 0.494 | 0.454 | 0.599 | 0.448 | 0.557 | schematic |
-| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | | | 0.683 | schematic |
+| bandwidth: -3 dB, MHz | at least 450 | 1027 | 700.1 | 729.5 | 731.3 | 1182 | core extracted |
+| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1010 | 694.6 | 710.4 | 731.9 | 1176 | extracted |
+| noise: input-referred to 450 MHz, nA rms | at most 200 | 76.9 | | | 79.0 | | core extracted |
+| noise_875m (project): input-referred to 875 MHz, nA rms | at most 200 | 101.1 | | | 104.1 | | core extracted |
+| noise_1g75 (project): input-referred to 1.75 GHz, nA rms | at most 200 | 137.8 | | | 132.7 | | core extracted |
+| tia_stability: phase margin, deg | at least 45 | 79.9 | 71.6 | 69.5 | 74.0 | 85.1 | core extracted |
+| la_stability: phase margin, deg | at least 45 | 70.5 | 72.6 | 75.3 | 71.8 | 72.7 | core extracted |
+| startup: settling from either rail, ns | at most 100 | 75.3 | 72.3 | 60.2 | 90.4 | 53.1 | core extracted |
+| startup_end_current (project): sink current of the two runs apart, % | at most 1 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| startup_end_voltage (project): rx_in, LA2 against vref and vref of the two runs apart, mV | at most 5 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| dac_step: largest step, uA | at most 0.75 | 0.445 | 0.387 | 0.505 | 0.403 | 0.500 | DAC schematic |
+| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | 0.640 | | 0.648 | DAC schematic |
+| dac_ref_phase_margin (project): reference loop, deg | at least 45 | 60.3 | 81.2 | 90.3 | 73.0 | 55.7 | DAC schematic |
+| dac_ref_gain_margin (project): reference loop, dB | at least 6 | 13.9 | 20.7 | 23.0 | 16.0 | 12.8 | DAC schematic |
+| dac_bias_phase_margin (project): nbias loop, deg | at least 45 | 67.0 | 69.3 | 64.8 | 70.3 | 63.6 | DAC schematic |
+| dac_bias_gain_margin (project): nbias loop, dB | at least 6 | 10.5 | 11.3 | 9.54 | 12.0 | 9.18 | DAC schematic |
 | threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | 1 | | core extracted |
-| model_agreement: code of the model against the transistors, 40 samples, LSB | at most 1 | | 0 | | 0 | | model against core extracted |
+| model_agreement: code of the model against the transistors, 40 samples, LSB | at most 1 | | 0 | 0 | 0 | | model against core extracted |
 | logic_bench: failed runs and checks of the logic bench | 0 | 0 | | | | | logic (Icarus) |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | | | logic (Icarus) |
 | logic_setup_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 9.30 | | | | | routed logic (OpenROAD) |
 | logic_hold_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 0.254 | | | | | routed logic (OpenROAD) |
 | logic_route: violations after detailed routing | 0 | 0 | | | | | routed logic (OpenROAD) |
-| residual_centring (project): model's largest residual over 5 to 25 uA, LSB | at most 0.75 | 0.521 | 0.517 | 0.513 | 0.527 | 0.518 | model, blocks with core extracted |
+| residual_centring (project): model's largest residual over 5 to 25 uA, LSB | at most 0.75 | 0.520 | 0.518 | 0.517 | 0.526 | 0.520 | model, blocks with core extracted |
 | coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted |
 | coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted |
-| chain_margin (project): loop margin of the chain's coupling to the inputs, dB | at least 10 | 100 | 100 | 100 | 100 | 100 | extracted, at the ceiling that a zero capacitance then printed |
-| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.69 | 2.29 | 1.57 | | core extracted |
-| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.075 | 0.001 | 0.012 | | core extracted |
-| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 6.18 | 7.17 | 4.43 | 7.28 | 4.98 | schematic |
-| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 46.9 | 51.8 | 38.1 | 52.4 | 40.9 | schematic |
-| threshold_error_ua (stretch): range over the 120 samples, uA | | | -0.22 to 0.36 over the three slow corners | | | | core extracted |
-
-The coupling bench now refuses a netlist without coupling capacitance, and its chain margin
-adds the loops through la_mid, LA2's output and rx_out, each through its own coupling to
-rx_in and tia_fb, with no ceiling. `signoff sim signoff/nahrix.toml coupling` on the
-extraction reads 29.56, 30.52, 33.07, 30.64 and 30.06 dB at tt, ss_cold, ss_cold_low_r,
-ss_hot and ff_cold, almost all of it from the 0.69 fF between la_mid and rx_in.
-
-The rows of 1.25 and 2.5 Gb/s and the two noise rows beside the locked one are newer than
-that CI run. Their figures come from `signoff sim signoff/nahrix.toml receiver_1g25 --corner
-tt,ss_cold,ss_cold_low_r,ss_hot,ff_cold -j 2`, the same for receiver_2g5, and `signoff sim
-signoff/nahrix.toml noise --corner tt` and `--corner ss_hot`, on commit 3665acf. Every one of
-them was met.
+| chain_margin (project): loop margin of la_mid, LA2 and rx_out coupled to the inputs, dB | at least 10 | 30.24 | 31.17 | 33.68 | 31.29 | 30.74 | extracted |
+| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.34 | 1.87 | 1.34 | | core extracted |
+| fe_offset_sigma (project): sigma of the front end's own offset, 40 samples, uA | at most 1.8 | | 1.22 | 1.71 | 1.15 | | model bench, core extracted |
+| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.069 | 0.068 | 0.064 | | core extracted |
+| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 4.31 | 6.10 | 3.00 | 5.52 | 3.01 | DAC schematic, core extracted |
+| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 49.5 | 58.5 | 43.0 | 55.6 | 43.0 | DAC schematic, core extracted |
+| dac_range_low_mismatch (project): balance code for 15 uA less 4 S_fe, S_fe = 1.8 uA, 40 samples | at least 1 | | 12.7 | 8.05 | 11.3 | 7.89 | DAC schematic, core extracted |
+| dac_range_high_mismatch (project): balance code for 15 uA plus 4 S_fe, 40 samples | at most 62 | | 54.2 | 39.7 | 52.2 | 40.0 | DAC schematic, core extracted |
+| threshold_error_ua (stretch): range over the 40 samples, uA | | | -0.14 to 0.26 | -0.29 to 0.34 | -0.14 to 0.27 | | core extracted |
 
 The logic rows run once, with no analog corner, and stand in the tt column. The model bench
-ran 85 times (40 samples at ss_cold and at ss_hot, and the nominal run at each corner), and
-its code matched the transistors' in all 85. The four planted faults were caught in the same
-run: dac_msb_cascode fails dac_step, rx_out_beside_rx_in fails coupling_input,
-half_step_full_unit fails residual_centring and sar_keeps_low fails logic_bench. The short
-benches at the four corner crossings are recorded in the crossings document, from a run of
-`make crossings` on the design before the model's taps were added to rx_open. The datasheet
-and the yield document hold the model's figures and the plots.
+ran 125 times (40 samples at ss_cold, ss_cold_low_r and ss_hot, and the nominal run at each
+corner), and its code matched the transistors' on all 120 samples. The five planted faults
+were caught in the same run: dac_msb_cascode fails dac_step, rx_out_beside_rx_in fails
+coupling_input, half_step_full_unit fails residual_centring, sar_keeps_low fails logic_bench
+and startup_pulldown_missing fails startup. The coupling bench's chain margin is almost all
+the 0.69 fF between la_mid and rx_in. The short benches at the four corner crossings,
+dac_loops among them, are recorded in the crossings document, from a run of `make crossings`
+on commit c82769d, whose circuits are those of this run. The datasheet and the yield document
+hold the model's figures and the plots.
 
 ## Layout
 
@@ -135,10 +134,46 @@ middle, and Rf2 beneath. Each row ends in five dummy gates at each side, so that
 receiver gate lies at least 3.49 um from the end of its diffusion, because the extraction
 carries no SA or SB and the kit's stress model would otherwise move the outer thresholds
 unseen. The layout script prints that distance and fails below 3 um. rx_out leaves at the far
-end, away from rx_in and tia_out. In the CI run of commit 383aadb the coupling bench found
+end, away from rx_in and tia_out. In the CI run of commit 0948535 the coupling bench found
 no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
 ![rx_core layout](doc/rx_core_layout.png)
+
+## Calibration DAC
+
+cal_dac (ip/cal_dac.sp) sinks the DAC current from rx_in through NMOS cascodes. A reference
+loop, an error amplifier with a 16 um2 input pair and degenerated lvt loads, sets one PMOS
+mirror unit's current, and a 17-unit bias sink with a native follower turns that current into
+nbias for the 63 unit sinks (7.2 um2 of gate each), the half-step sink and the fixed sink of
+7 units. The mirror units and the amplifier's loads carry res_high_po source resistors,
+which lower their effective gm/ID, so that a threshold mismatch moves the copied current less:
+in the `signoff sim signoff/nahrix.toml dac` runs recorded in the design notes (section
+"Revision: calibration DAC over mismatch") the step's sigma over the 40 mismatch samples read
+2.2% at ss_cold_low_r and 2.6% at ff_cold, where the first cut read 5.5% and 5.4%. The sizing
+comments beside the devices name the figure each size came from, and the design notes hold
+every attempt.
+
+| port | function |
+|---|---|
+| out | the DAC current, into rx_in through the output cascodes |
+| b5 to b0 | code bits, from the logic |
+| half | the half step, switched by done |
+| pbias_drv, pbias | the reference amplifier's output and the mirror gates it drives |
+| nd_drv, nd | the bias follower's gate node as driven and as used |
+| vdd, vss | supply |
+
+Both of the DAC's loops are opened at ports, as rx_core's are: rx_open straps pbias_drv to
+pbias and nd_drv to nd, and the dac_loops bench breaks each strap in turn with the
+double-injection method of the stability bench and prints the phase and gain margins of the
+reference loop and the nbias loop. The startup bench releases the receiver from both rails at
+the corner's balance code, found first by the trim search, and fails when the two runs end
+more than 1% apart in sink current or more than 5 mV apart at rx_in, LA2's output or vref.
+
+The dac bench prints the balance codes for 15 uA less and plus four times each bound: S =
+2.5 uA for the whole threshold spread (dac_range_low and dac_range_high, nominal) and S_fe =
+1.8 uA for the front end's own offset (dac_range_low_mismatch and dac_range_high_mismatch,
+each of the 40 mismatch samples). fe_offset_sigma holds S_fe: it is the sigma of the threshold
+at the reset code less the DAC's current at code 32 read at rx_open's dac_out tap.
 
 ## Calibration model
 
@@ -251,45 +286,40 @@ OPEN has every failure on the pending list and is not a sign-off.
 ## Run times
 
 Each ngspice run uses one thread. The times below are wall times of the runs in the CI run
-of commit 383aadb, eight at a time on an 8-core machine, read from the times of each run's
-files. The whole `bash .ci/run` took 16 min 34 s, of which the spec check of `signoff run
-signoff/nahrix.toml` took 14 min 45 s, its four planted faults 54 s, and
+of commit 0948535, eight at a time on an 8-core machine, read from the times of each run's
+files. The whole `bash .ci/run` took 22 min 18 s, of which the spec check of `signoff run
+signoff/nahrix.toml` took 20 min 23 s, its five planted faults 73 s, pytest 28 s, and
 signoff/rx_core.toml (DRC, LVS, extraction and the core bench) under half a minute.
 
-| bench | runs | mean | longest | budget |
+| bench | runs | mean | longest | budget on one core |
 |---|---|---|---|---|
-| receiver | 10 | 91.4 s | 106.8 s | 3.5 min |
-| calibration | 120 | 32.1 s | 45.8 s | 40 s |
-| model | 85 | 19.0 s | 22.5 s | 30 s |
-| flow | 1 | 69.4 s | 69.4 s | |
-| dac | 50 | 4.7 s | 6.1 s | 10 s |
-| startup | 5 | 7.0 s | 7.4 s | 10 s |
-| stability | 5 | 2.7 s | 2.9 s | 10 s |
-| ac | 5 | 2.1 s | 2.9 s | 10 s |
-| noise | 2 | 2.0 s | 2.1 s | 10 s |
-| coupling | 5 | 0.6 s | 0.6 s | 10 s |
-| logic | 1 | 0.4 s | 0.4 s | 10 s |
+| receiver | 10 | 69.4 s | 80.4 s | 3.5 min |
+| receiver_1g25 | 10 | 119.8 s | 155.2 s | 3.5 min |
+| receiver_2g5 | 10 | 106.9 s | 146.1 s | 3.5 min |
+| calibration | 120 | 23.4 s | 30.3 s | 40 s |
+| model | 125 | 23.0 s | 52.8 s | 30 s |
+| flow | 1 | 78.0 s | 78.0 s | |
+| dac | 165 | 5.3 s | 10.4 s | 10 s |
+| startup | 5 | 6.4 s | 7.1 s | 10 s |
+| stability | 5 | 1.8 s | 2.3 s | 10 s |
+| ac | 5 | 1.6 s | 2.0 s | 10 s |
+| noise | 2 | 1.8 s | 2.4 s | 10 s |
+| dac_loops | 5 | 0.7 s | 0.8 s | 10 s |
+| coupling | 5 | 0.7 s | 0.8 s | 10 s |
+| logic | 1 | 0.5 s | 0.5 s | 10 s |
 
-Ten of the 120 calibration runs took 40.1 to 45.8 s with eight runs at a time, over the
-40 s budget. A lone nominal calibration run at ss_hot on the idle machine took 29.0 s
-(`signoff sim signoff/nahrix.toml calibration --corner ss_hot --samples 0 -j 1`).
+The dac bench runs 165 times: the nominal run at each corner and 40 samples at ss_cold,
+ss_cold_low_r, ss_hot and ff_cold, which the span rows over mismatch and dac_step_mismatch
+share. The budgets are for one run alone on one core. Eight at a time, the runs share the
+machine's memory bandwidth, and the rate benches ran beside the model bench's 120 samples. Six
+of the 125 model runs and one of the 165 dac runs took longer than their budgets there. Alone
+on the machine with `-j 1` (`signoff sim signoff/nahrix.toml BENCH --corner ss_hot --samples
+0 -j 1`, on commit 7bfb9c5), the nominal model run at ss_hot took 15.6 s and receiver_1g25 at
+10 uA pp 42.2 s, signoff's netlisting included.
 
-The 1.25 and 2.5 Gb/s benches are not yet in a CI run. On commit 3665acf, one run at a time
-at 20 uA pp (`signoff sim signoff/nahrix.toml BENCH --corner CORNER --at ipp=20u -j 1`) on
-the shared 8-core machine, with a load average of 2 to 8 from other work, the three receiver
-benches took these wall times:
-
-| bench | tt | ss_cold |
-|---|---|---|
-| receiver (622.08 Mb/s) | 57.4 s | 53.8 s |
-| receiver_1g25 | 42.9 s | 36.5 s |
-| receiver_2g5 | 39.5 s | 36.7 s |
-
-In the five-corner runs of the same commit, two at a time, the longest run was 57.5 s for
-receiver_1g25 (ss_hot) and 43.8 s for receiver_2g5 (ff_cold), read from the times of each
-run's files.
-
-`make test` of commit a2ff097, run in a clean clone under `taskset -c 0,1` so that signoff
-and ngspice had two cores, took 51 min 21 s, builds and pytest included, and ended in
-SIGNOFF PASS for both configurations. Its spec check took 49 min 3 s and its four faults
-95 s.
+`make test` of commit a2ff097, an earlier design with 10 receiver runs and 50 dac runs where CI
+now makes 30 and 165, run in a clean clone under `taskset -c 0,1` so that signoff and ngspice
+had two cores, took 51 min 21 s, builds and pytest included, and ended in SIGNOFF PASS for both
+configurations.
+In the present CI run the wall times of the spec check's runs add up to 161 minutes, eight at
+a time. The present design has not been run on two cores.

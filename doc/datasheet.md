@@ -2,7 +2,7 @@
 
 # Nahrix receiver front end
 
-Nahrix is the receive front end of a short-reach fiber link at 622.08 Mb/s, in SKY130. You connect a photodiode from vdd to `rx_in`, and the receiver gives you data at logic swing on `rx_out` for your own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting amplifier of three inverter stages (plain, resistive feedback, plain) brings it to logic swing. An optical one drives `rx_out` high. The receiver fingers are nfet_01v8_lvt and pfet_01v8_lvt devices, and the calibration blocks use nfet_01v8 and pfet_01v8.
+Nahrix is the receive front end of a short-reach fiber link at 622.08 Mb/s, 1.25 Gb/s or 2.5 Gb/s, in SKY130. You connect a photodiode from vdd to `rx_in`, and the receiver gives you data at logic swing on `rx_out` for your own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting amplifier of three inverter stages (plain, resistive feedback, plain) brings it to logic swing. An optical one drives `rx_out` high. The receiver fingers are nfet_01v8_lvt and pfet_01v8_lvt devices, and the calibration blocks use nfet_01v8 and pfet_01v8.
 
 The decision threshold is the crossover voltage `vref` of a replica inverter. A 6-bit current DAC at the TIA input sinks part of the photocurrent, and its code is set once after reset by a successive-approximation search in the calibration logic cal_sar. Because that search runs with the light at its mean, it cancels the mean photocurrent and the front end's own offset together.
 
@@ -42,13 +42,21 @@ cal_sar is the calibration logic, in SystemVerilog.
 |---|---|
 | supply (vdd) | 1.62 to 1.98 V |
 | temperature | 0 to 85 C |
-| data rate | 622.08 Mb/s (UI 1.6075 ns) |
+| data rate | 622.08 Mb/s (UI 1.6075 ns), 1.25 Gb/s (UI 0.8 ns) or 2.5 Gb/s (UI 0.4 ns) |
 | calibration clock | 20 MHz |
 | photodiode capacitance | 200 fF |
 | mean photocurrent | 15 uA |
 | data swing | 20 uA pp (10 uA pp as a stretch goal) |
 
-The results hold at five corners of process, supply, temperature and passives.
+Each data rate has its own receiver bench, with its own PRBS7 stimulus, and its own rows.
+
+| data rate | UI | bench | rows | noise row |
+|---|---|---|---|---|
+| 622.08 Mb/s | 1.6075 ns | receiver | receive_typ, ber, jitter, cal_time, power, ber_10u | noise |
+| 1.25 Gb/s | 0.8 ns | receiver_1g25 | ber_1g25, jitter_1g25, ber_1g25_10u, jitter_1g25_10u | noise_875m |
+| 2.5 Gb/s | 0.4 ns | receiver_2g5 | ber_2g5, jitter_2g5, ber_2g5_10u, jitter_2g5_10u | noise_1g75 |
+
+A row is judged at these corners of process, supply, temperature and passives, or at the corners that it names. Whether it holds there is the sign-off run's verdict in the results.
 
 | corner | process | supply (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -64,57 +72,78 @@ The figures below are read from the last sign-off runs, listed here. A run's inp
 
 | run | folder | finished | verdict | inputs |
 |---|---|---|---|---|
-| nahrix | `/tmp/ci/main/build/signoff/nahrix` | 2026-12-25 12:44 UTC | SIGNOFF PASS | 1 changed since (build/gds/rx_core.gds) |
-| rx_core | `/tmp/ci/main/build/signoff/rx_core` | 2026-12-25 12:28 UTC | SIGNOFF PASS | 1 changed since (build/gds/rx_core.gds) |
+| nahrix | `build/signoff/nahrix` | 2026-12-25 18:31 UTC | SIGNOFF PASS | unchanged |
+| rx_core | `build/signoff/rx_core` | 2026-12-25 18:09 UTC | SIGNOFF PASS | unchanged |
 
-The tree was at commit c9106d7 plus uncommitted changes when this page was written. The worst figure is the one nearest to its limit, and the column "from" gives the netlists that the run simulated. A row that the runs hold no figure for is listed as not run, with the reason from the pending list.
+The tree was at commit 7bfb9c5 when this page was written. The worst figure is the one nearest to its limit, and the column "from" gives the netlists that the run simulated. The status is the sign-off report's verdict on the row. A row that lacks a value at one of its corners or samples is listed as incomplete, and a row that the runs hold no figure for as not run, with the reason from the pending list.
 
 | row | limit | worst | where | from | status | run |
 |---|---|---|---|---|---|---|
 | receive_typ | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
 | ber | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
-| jitter | at most 0.2 | 0.0179 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| jitter | at most 0.2 | 0.0203 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
 | cal_time | at most 2000 | 1310.7 ns | ss_hot | schematic, rx_core extracted | met | nahrix |
-| power | at most 20 | 5.9332 mW | tt | schematic, rx_core extracted | met | nahrix |
-| ber_10u | at most 0 (stretch) | 0 bits | tt ipp=10u | schematic, rx_core extracted | met, gates nothing | nahrix |
+| power | at most 20 | 5.9126 mW | tt | schematic, rx_core extracted | met | nahrix |
+| ber_10u | at most 0 (stretch) | 0 bits | tt ipp=10u | schematic, rx_core extracted | not judged by the run, gates nothing | nahrix |
 | transimpedance | at least 64 | 68.479 dBohm | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| bandwidth | at least 450 | 693.51 MHz | ss_cold | schematic, rx_core extracted | met | nahrix |
-| noise | at most 200 | 94.251 nA | tt | schematic, rx_core extracted | met | nahrix |
-| tia_stability | at least 45 | 69.547 deg | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| la_stability | at least 45 | 70.59 deg | tt | schematic, rx_core extracted | met | nahrix |
-| startup | at most 100 | 66.394 ns | ss_hot | schematic, rx_core extracted | met | nahrix |
-| dac_step | at most 0.75 | 0.59934 uA | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| dac_step_mismatch | at most 0.75 | 0.68297 uA | ff_cold sample 34 | schematic, rx_core extracted | met | nahrix |
+| bandwidth | at least 450 | 700.06 MHz | ss_cold | schematic, rx_core extracted | met | nahrix |
+| noise | at most 200 | 79.035 nA | ss_hot | schematic, rx_core extracted | met | nahrix |
+| tia_stability | at least 45 | 69.548 deg | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| la_stability | at least 45 | 70.488 deg | tt | schematic, rx_core extracted | met | nahrix |
+| startup | at most 100 | 90.358 ns | ss_hot | schematic, rx_core extracted | met | nahrix |
+| dac_step | at most 0.75 | 0.50499 uA | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| dac_step_mismatch | at most 0.75 | 0.6478 uA | ff_cold sample 25 | schematic, rx_core extracted | met | nahrix |
 | threshold_error | at least 0.975 | 1 | ss_cold err_max=1.5u, mean of 40 samples | schematic, rx_core extracted | met | nahrix |
-| threshold_error_ua | stretch, reported | -0.22223 to 0.3644 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
-| pre_cal_error | stretch, reported | -2.7638 to 12.617 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
+| threshold_error_ua | stretch, reported | -0.29197 to 0.33834 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
+| pre_cal_error | stretch, reported | -3.2989 to 10.123 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
 | model_agreement | at most 1 | 0 LSB | ss_cold sample 1 | model, from block runs on the extracted core | met | nahrix |
 | logic_bench | at most 0 | 0 | tt | logic in Icarus | met | nahrix |
 | logic_reset | at most 0 | 0 | tt | logic in Icarus | met | nahrix |
 | logic_setup_slack | at least 0 | 9.2952 ns | tt | routed logic, OpenROAD | met | nahrix |
 | logic_hold_slack | at least 0 | 0.2535 ns | tt | routed logic, OpenROAD | met | nahrix |
 | logic_route | at most 0 | 0 | tt | routed logic, OpenROAD | met | nahrix |
-| offset_sigma | at most 2.5 | 2.29 uA | ss_cold_low_r err_max=1.5u, sigma of 40 samples | schematic, rx_core extracted | met | nahrix |
-| dac_range_low | at least 1 | 4.4278 code | ss_cold_low_r offset_bound=2.5u | schematic, rx_core extracted | met | nahrix |
-| dac_range_high | at most 62 | 52.382 code | ss_hot offset_bound=2.5u | schematic, rx_core extracted | met | nahrix |
-| threshold_error_mean | -0.15 to 0.15 | 0.075331 uA | ss_cold err_max=1.5u, mean of 40 samples | schematic, rx_core extracted | met | nahrix |
-| residual_centring | at most 0.75 | 0.52689 LSB | ss_hot | model, from block runs on the extracted core | met | nahrix |
+| startup_end_current | at most 1 | 0 % | tt | schematic, rx_core extracted | met | nahrix |
+| startup_end_voltage | at most 5 | 0 mV | tt | schematic, rx_core extracted | met | nahrix |
+| offset_sigma | at most 2.5 | 1.8721 uA | ss_cold_low_r err_max=1.5u, sigma of 40 samples | schematic, rx_core extracted | met | nahrix |
+| dac_range_low | at least 1 | 2.9996 code | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| dac_range_high | at most 62 | 58.508 code | ss_cold | schematic, rx_core extracted | met | nahrix |
+| fe_offset_sigma | at most 1.8 | 1.7056 uA | ss_cold_low_r, sigma of 40 samples | model, from block runs on the extracted core | met | nahrix |
+| dac_range_low_mismatch | at least 1 | 7.8883 code | ff_cold sample 35 | schematic, rx_core extracted | met | nahrix |
+| dac_range_high_mismatch | at most 62 | 54.245 code | ss_cold sample 9 | schematic, rx_core extracted | met | nahrix |
+| threshold_error_mean | -0.15 to 0.15 | 0.068739 uA | ss_cold err_max=1.5u, mean of 40 samples | schematic, rx_core extracted | met | nahrix |
+| ber_1g25 | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
+| jitter_1g25 | at most 0.2 | 0.0372 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| ber_1g25_10u | at most 0 | 0 bits | tt ipp=10u | schematic, rx_core extracted | met | nahrix |
+| jitter_1g25_10u | at most 0.2 | 0.0542 UI | ss_cold_low_r ipp=10u | schematic, rx_core extracted | met | nahrix |
+| ber_2g5 | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
+| jitter_2g5 | at most 0.2 | 0.0985 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| ber_2g5_10u | at most 0 | 0 bits | tt ipp=10u | schematic, rx_core extracted | met | nahrix |
+| jitter_2g5_10u | at most 0.2 | 0.1101 UI | ss_cold_low_r ipp=10u | schematic, rx_core extracted | met | nahrix |
+| noise_875m | at most 200 | 104.15 nA | ss_hot | schematic, rx_core extracted | met | nahrix |
+| noise_1g75 | at most 200 | 137.76 nA | tt | schematic, rx_core extracted | met | nahrix |
+| residual_centring | at most 0.75 | 0.5263 LSB | ss_hot | model, from block runs on the extracted core | met | nahrix |
 | coupling_input | at most 0.2 | 0 fF | tt | own script on the extracted layout | met | nahrix |
 | coupling_tia_out | at most 0.3 | 0 fF | tt | own script on the extracted layout | met | nahrix |
-| chain_margin | at least 10 | 100 dB | tt | own script on the extracted layout | met | nahrix |
-| core_bandwidth | at least 450 | 699.79 MHz | ss_cold | extracted layout | met | rx_core |
+| chain_margin | at least 10 | 30.236 dB | tt | own script on the extracted layout | met | nahrix |
+| dac_ref_phase_margin | at least 45 | 55.709 deg | ff_cold | schematic | met | nahrix |
+| dac_ref_gain_margin | at least 6 | 12.823 dB | ff_cold | schematic | met | nahrix |
+| dac_bias_phase_margin | at least 45 | 63.571 deg | ff_cold | schematic | met | nahrix |
+| dac_bias_gain_margin | at least 6 | 9.1808 dB | ff_cold | schematic | met | nahrix |
+| core_bandwidth | at least 450 | 694.64 MHz | ss_cold | extracted layout | met | rx_core |
+
+Of the 51 rows, 48 met, 1 without a verdict, 2 reported.
 
 ## Model
 
-Every figure in this section comes from the Python model of the calibration, not from a transistor run. The model ran 2000 mismatch draws with seed 20261225 (`make yield N=2000`), and its summary names its source as model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit c9106d7. The summary was read from build/yield/summary.json, written 2026-12-25 12:52 UTC, on commit c9106d7 plus uncommitted changes.
+Every figure in this section comes from the Python model of the calibration, not from a transistor run. The model ran 2000 mismatch draws with seed 20261225 (`make yield N=2000`), and its summary names its source as model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit 0948535. The summary was read from build/yield/summary.json, written 2026-12-25 18:42 UTC, on commit 7bfb9c5.
 
 The share within 1.5 uA is the fraction of draws whose threshold error after calibration lies within 1.5 uA of the mean photocurrent. The residual is that error in uA. The bit-error rates are the median and the worst that the model predicts over the draws.
 
 | corner | share within 1.5 uA | residual sigma (uA) | worst residual (uA) | BER at 20 uA pp, median | worst | BER at 10 uA pp, median | worst |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 1 | 0.129 | -0.291 | 1e-2567 | 1e-1623 | 1e-628 | 1e-390 |
-| ss_cold_low_r | 1 | 0.182 | -0.436 | 1e-2094 | 1e-1303 | 1e-510 | 1e-304 |
-| ss_hot | 1 | 0.133 | 0.326 | 1e-2374 | 1e-1757 | 1e-583 | 1e-425 |
+| ss_cold | 1 | 0.113 | -0.242 | 1e-3741 | 1e-2808 | 1e-919 | 1e-694 |
+| ss_cold_low_r | 1 | 0.153 | -0.383 | 1e-3252 | 1e-2474 | 1e-794 | 1e-584 |
+| ss_hot | 1 | 0.117 | 0.283 | 1e-3129 | 1e-2519 | 1e-769 | 1e-606 |
 
 ## Plots
 
@@ -122,23 +151,23 @@ Each plot comes from its own `signoff sim` run, made by the command that wrote t
 
 ![response](datasheet/response.png)
 
-Response from the photocurrent to rx_out at the five corners, with the trimmed code and the 200 fF photodiode. Run: `signoff sim` in build/datasheet (ac_tt, ac_ss_cold, ac_ss_cold_low_r, ac_ss_hot, ac_ff_cold), 2026-12-25 12:55 UTC, commit c9106d7 plus uncommitted changes, rx_core extracted and the other blocks from schematics.
+Response from the photocurrent to rx_out at the five corners, with the trimmed code and the 200 fF photodiode. Run: `signoff sim` in build/datasheet (ac_tt, ac_ss_cold, ac_ss_cold_low_r, ac_ss_hot, ac_ff_cold), 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
 
 ![eye_ss_cold](datasheet/eye_ss_cold.png)
 
-Eye of rx_out at ss_cold over the 254 scored PRBS7 bits of the noiseless transient, with the mean vref dashed. The opening at mid-eye is 1495 mV at 20 uA pp and 1280 mV at 10 uA pp. Run: `signoff sim` in build/datasheet (receiver_ss_cold_20u, receiver_ss_cold_10u), 2026-12-25 12:55 UTC, commit c9106d7 plus uncommitted changes, rx_core extracted and the other blocks from schematics.
+Eye of rx_out at ss_cold over the 254 scored PRBS7 bits of the noiseless transient, with the mean vref dashed. The opening at mid-eye is 1494 mV at 20 uA pp and 1280 mV at 10 uA pp. Run: `signoff sim` in build/datasheet (receiver_ss_cold_20u, receiver_ss_cold_10u), 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
 
 ![calibration_tt](datasheet/calibration_tt.png)
 
-Calibration at tt with the light at its mean. The search ends on code 26 and done switches on the half step. Run: `signoff sim` in build/datasheet/receiver_tt_20u, 2026-12-25 12:54 UTC, commit c9106d7 plus uncommitted changes, rx_core extracted and the other blocks from schematics.
+Calibration at tt with the light at its mean. The search ends on code 26 and done switches on the half step. Run: `signoff sim` in build/datasheet/receiver_tt_20u, 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
 
 ![dac_tt](datasheet/dac_tt.png)
 
-DAC sink current at tt against code, with the half step off and on, and the DNL of each step against the mean step of 0.491 uA. The largest DNL is +0.006 LSB, from code 31 to 32. Run: `signoff sim` in build/datasheet/dac_tt, 2026-12-25 12:54 UTC, commit c9106d7 plus uncommitted changes, rx_core extracted and the other blocks from schematics.
+DAC sink current at tt against code, with the half step off and on, and the DNL of each step against the mean step of 0.442 uA. The largest DNL is +0.005 LSB, from code 31 to 32. Run: `signoff sim` in build/datasheet/dac_tt, 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
 
 ![startup_tt](datasheet/startup_tt.png)
 
-Start-up at tt with every self-biased node released from 0 V (solid) and from vdd (dashed). The DAC reference and sink currents are shown against their final values. Run: `signoff sim` in build/datasheet/startup_tt, 2026-12-25 12:54 UTC, commit c9106d7 plus uncommitted changes, rx_core extracted and the other blocks from schematics.
+Start-up at tt with every self-biased node released from 0 V (solid) and from vdd (dashed). The DAC reference and sink currents are shown against their final values. Run: `signoff sim` in build/datasheet/startup_tt, 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
 
 ## Layout
 
