@@ -126,6 +126,14 @@ its samples at a corner, reads incomplete, and a run without a report, or one wi
 spec check, gives no verdict. Run folders are printed relative to the tree, and a page that
 would name the tree's folder or the home folder is refused.
 
+**Statistic rows read incomplete.** The first datasheet built from a CI run (commit 0948535)
+marked offset_sigma, fe_offset_sigma, threshold_error and threshold_error_mean incomplete at
+all three slow corners, although the report passed them. signoff writes such a row as one
+figure over its samples ("ss_cold_low_r err_max=1.5u, sigma of 40 samples"), and the script
+looked for one value a sample, while its test case had been written with one value a sample.
+A figure "of N samples" now holds samples 1 to N, and a case in that form, complete and one
+sample short, is in the datasheet tests.
+
 **Eye opening that could not close.** The datasheet split the mid-eye levels into ones and
 zeros by their level against vref, so the opening was never negative. It now aligns the
 scored PRBS7 bits as the receiver's post script does and takes the lowest mid-eye level of
