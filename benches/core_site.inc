@@ -21,15 +21,16 @@ cw_la_fb la_mid 0 1f
 * DAC output at code 32 with the half step on, in kit devices
 * Only the cascodes on rx_in and their sinks are written out, with the sizes of cal_dac. The bias
 * comes from resistors into diodes at the DAC's tt levels, so it follows the supply where the
-* DAC's reference does not.
-xdrn vdd dac_nbias 0 sky130_fd_pr__res_high_po w=0.35 l=120
+* DAC's reference does not. 140 um of res_high_po puts 0.443 uA in a unit at tt, the DAC's step
+* there (ngspice op at tt).
+xdrn vdd dac_nbias 0 sky130_fd_pr__res_high_po w=0.35 l=140
 xddn dac_nbias dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=16
 xdrc vdd dac_vcasc 0 sky130_fd_pr__res_high_po w=0.35 l=62
 xddc dac_vcasc dac_vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=10 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * fixed sink, half step and bit 5 on
-xdc4 rx_in dac_vcasc dac_x4 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdu4 dac_x4 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4
+xdc4 rx_in dac_vcasc dac_x4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdu4 dac_x4 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=7
 xdch rx_in dac_vcasc dac_xh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=3.36 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xduh1 dac_xh dac_nbias dac_xhm 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xduh2 dac_xhm dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -49,9 +50,9 @@ xdc4b rx_in 0 dac_x4b 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xdu4b dac_x4b dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=16
 
 * set the mean light to the sinks' current
-* The sinks draw about 18 uA from rx_in, so the photodiode carries that current, found from an
-* operating point, and the core sits at the balance that calibration gives it. Two passes take up
-* the small change of the sink current as rx_in returns.
+* The sinks draw about 17.5 uA from rx_in (39.5 units at tt), so the photodiode carries that
+* current, found from an operating point, and the core sits at the balance that calibration gives
+* it. Two passes take up the small change of the sink current as rx_in returns.
 .control
 set num_threads=1
 op
