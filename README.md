@@ -79,7 +79,7 @@ marks the figures of the model and of the logic.
 | jitter_2g5_10u (project): dj_ui at 2.5 Gb/s, 10 uA pp | at most 0.2 | 0.0266 | 0.1022 | 0.1101 | 0.0918 | 0.0586 | core extracted |
 | transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted |
 | bandwidth: -3 dB, MHz | at least 450 | 1027 | 700.1 | 729.5 | 731.3 | 1182 | core extracted |
-| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1010 | 694.6 | 710.4 | 731.9 | 1176 | extracted |
+| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1009 | 694.5 | 710.3 | 731.7 | 1176 | extracted, commit e0ba9f0 (below) |
 | noise: input-referred to 450 MHz, nA rms | at most 200 | 76.9 | | | 79.0 | | core extracted |
 | noise_875m (project): input-referred to 875 MHz, nA rms | at most 200 | 101.1 | | | 104.1 | | core extracted |
 | noise_1g75 (project): input-referred to 1.75 GHz, nA rms | at most 200 | 137.8 | | | 132.7 | | core extracted |
@@ -113,6 +113,11 @@ marks the figures of the model and of the logic.
 | dac_range_low_mismatch (project): balance code for 15 uA less 4 S_fe, S_fe = 1.8 uA, 40 samples | at least 1 | | 12.7 | 8.05 | 11.3 | 7.89 | DAC schematic, core extracted |
 | dac_range_high_mismatch (project): balance code for 15 uA plus 4 S_fe, 40 samples | at most 62 | | 54.2 | 39.7 | 52.2 | 40.0 | DAC schematic, core extracted |
 | threshold_error_ua (stretch): range over the 40 samples, uA | | | -0.14 to 0.26 | -0.29 to 0.34 | -0.14 to 0.27 | | core extracted |
+
+The core bench's copy of the DAC's output on rx_in still held the first cut's fixed sink of
+4 units when CI ran. With the present 7 units and their cascode (commit e0ba9f0), `signoff run
+signoff/rx_core.toml` ended in SIGNOFF PASS and moved core_bandwidth by at most 0.5 MHz from
+the CI run's 1010, 694.6, 710.4, 731.9 and 1176 MHz; the row above holds the new figures.
 
 The logic rows run once, with no analog corner, and stand in the tt column. The model bench
 ran 125 times (40 samples at ss_cold, ss_cold_low_r and ss_hot, and the nominal run at each
