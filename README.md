@@ -117,7 +117,9 @@ marks the figures of the model and of the logic.
 The core bench's copy of the DAC's output on rx_in still held the first cut's fixed sink of
 4 units when CI ran. With the present 7 units and their cascode (commit e0ba9f0), `signoff run
 signoff/rx_core.toml` ended in SIGNOFF PASS and moved core_bandwidth by at most 0.5 MHz from
-the CI run's 1010, 694.6, 710.4, 731.9 and 1176 MHz; the row above holds the new figures.
+the CI run's 1010, 694.6, 710.4, 731.9 and 1176 MHz; the row above holds the new figures. The
+coupling bench loads the same copy, and `signoff sim signoff/nahrix.toml coupling` on that
+commit read the CI run's chain margins to within 0.01 dB at every corner.
 
 The logic rows run once, with no analog corner, and stand in the tt column. The model bench
 ran 125 times (40 samples at ss_cold, ss_cold_low_r and ss_hot, and the nominal run at each
