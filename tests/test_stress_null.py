@@ -16,6 +16,23 @@ from stress_null import (StressError, annotate, find_null, gate_lengths,  # noqa
 CASES = ROOT / "tests" / "cases"
 UNIT = 0.005
 
+# Two gates on one strip and a dummy, in the device and node records of a Magic .ext file,
+# written here as the test's input
+PAIR_EXT = """\
+timestamp 1626821075
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000
+device msubckt sky130_fd_pr__nfet_01v8_lvt 200 0 201 1 l=30 w=200 "vss" "in" 60 0 "out" 200 5800,258 "vss" 200 13800,338
+device msubckt sky130_fd_pr__nfet_01v8_lvt 500 0 501 1 l=30 w=200 "vss" "in" 60 0 "a_530_0#" 200 5800,258 "vss" 200 13800,338
+device msubckt sky130_fd_pr__nfet_01v8_lvt 740 0 741 1 l=30 w=200 "vss" "vss" 60 0 "vss" 0 0 "vss" 400 9800,298
+node "out" 0 0 300 0 ndif
+node "in" 0 0 200 0 p
+node "a_530_0#" 0 0 530 0 ndif
+substrate "vss" 0 0 0 0 ppd
+"""
+
 
 def strip(gates, diffusion=(0.0, 4.0)):
     """One diffusion strip 1 um wide with vertical poly gates across it."""
@@ -50,8 +67,8 @@ def test_cell_without_poly_fails():
 
 
 def test_annotation_places_each_device_on_its_gate():
-    print("pairing tests/cases/stress_pair.ext with tests/cases/stress_pair.spice")
-    devices = read_ext_devices((CASES / "stress_pair.ext").read_text(), UNIT)
+    print("pairing PAIR_EXT with tests/cases/stress_pair.spice")
+    devices = read_ext_devices(PAIR_EXT, UNIT)
     text, placed = annotate((CASES / "stress_pair.spice").read_text(), devices, pair_gates())
     found = {name: (round(sa, 3), round(sb, 3)) for name, _, _, sa, sb in placed}
     assert found == {"X0": (2.5, 1.35), "X1": (1.0, 2.85)}
@@ -60,7 +77,7 @@ def test_annotation_places_each_device_on_its_gate():
 
 
 def test_annotation_refuses_a_device_with_no_drawn_partner():
-    devices = read_ext_devices((CASES / "stress_pair.ext").read_text(), UNIT)
+    devices = read_ext_devices(PAIR_EXT, UNIT)
     with pytest.raises(StressError):
         annotate((CASES / "stress_pair_unmatched.spice").read_text(), devices, pair_gates())
 
