@@ -1,5 +1,6 @@
 """One ngspice deck in batch mode, checked for a clean finish"""
 
+import os
 import subprocess
 
 FAILURE_WORDS = ("error", "singular", "failed", "aborted", "not found", "could not find")
@@ -19,3 +20,11 @@ def run_deck(deck, log, finished, error):
     if finished not in text:
         raise error(f"control block did not finish, see {log}")
     return text
+
+
+def signoff_variable(name, error):
+    """Return the variable that signoff sets for a bench's run; raise error when it is unset."""
+    value = os.environ.get(name, "")
+    if not value:
+        raise error(f"{name} is not set; run this bench through signoff sim")
+    return value

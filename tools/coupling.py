@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nahrix.batch import run_deck  # noqa: E402
+from nahrix.batch import run_deck, signoff_variable  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
 CELL = "rx_core"
@@ -294,20 +294,13 @@ def simulate(folder, header, netlist, vdd, temp):
     return read_response(data)
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise NetlistError(f"{name} is not set; run under signoff or set it by hand")
-    return value
-
-
 def main():
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = environment("SIGNOFF_VDD")
-        temp = environment("SIGNOFF_TEMP")
+        header = signoff_variable("SIGNOFF_HEADER", NetlistError)
+        netlist = signoff_variable("SIGNOFF_NETLIST", NetlistError)
+        folder = Path(signoff_variable("SIGNOFF_DIR", NetlistError))
+        vdd = signoff_variable("SIGNOFF_VDD", NetlistError)
+        temp = signoff_variable("SIGNOFF_TEMP", NetlistError)
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         folder.mkdir(parents=True, exist_ok=True)
         print(f"coupling: corner {corner}, {vdd} V, {temp} C", flush=True)

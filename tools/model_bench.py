@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nahrix import model  # noqa: E402
+from nahrix.batch import signoff_variable  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
 BLOCK_FIGURES = ("half_ua", "threshold_reset_ua", "gain_kohm", "offset_mv", "comparator_noise_uv")
@@ -24,13 +25,6 @@ TIMEOUT_S = 600
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def write_deck(folder, name, title, header, netlist, includes, parameters=""):
@@ -110,9 +104,9 @@ def code_error(model_code, cal_code):
 
 def main():
     started = time.monotonic()
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
+    header = signoff_variable("SIGNOFF_HEADER", BenchError)
+    netlist = signoff_variable("SIGNOFF_NETLIST", BenchError)
+    folder = Path(signoff_variable("SIGNOFF_DIR", BenchError))
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     seed = os.environ.get("SIGNOFF_SEED", "")
     print(f"model: corner {corner}, sample seed {seed or 'none (nominal)'}", flush=True)

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nahrix.batch import run_deck  # noqa: E402
+from nahrix.batch import run_deck, signoff_variable  # noqa: E402
 from nahrix.wave import read_wrdata  # noqa: E402
 
 CELL = "rx_core"
@@ -231,20 +231,13 @@ def simulate(folder, header, netlist, name):
     return null
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise StressError(f"{name} is not set; run under signoff sim")
-    return value
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / f"{CELL}.gds"))
     arguments = parser.parse_args()
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = Path(environment("SIGNOFF_NETLIST"))
+        header = signoff_variable("SIGNOFF_HEADER", StressError)
+        netlist = Path(signoff_variable("SIGNOFF_NETLIST", StressError))
         folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="stress_"))
         folder.mkdir(parents=True, exist_ok=True)
         print(f"stress: corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {arguments.gds}", flush=True)
