@@ -283,8 +283,8 @@ def missing_values(row, places, corners):
         # a statistic over the samples, such as "ss_cold err_max=1.5u, sigma of 40 samples", holds each of them
         statistic = re.search(r"\bof (\d+) samples\b", where)
         if statistic:
-            for number in range(1, int(statistic.group(1)) + 1):
-                seen[corner][number] += 1
+            for index in range(1, int(statistic.group(1)) + 1):
+                seen[corner][index] += 1
         else:
             seen[corner][int(sample.group(1)) if sample else 0] += 1
     wanted = range(1, row["samples"] + 1) if row.get("samples") else [0]
