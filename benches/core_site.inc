@@ -22,31 +22,31 @@ cw_la_fb la_mid 0 1f
 * Only the cascodes on rx_in and their sinks are written out, with the sizes of cal_dac. The bias
 * comes from resistors into diodes at the DAC's tt levels, so it follows the supply where the
 * DAC's reference does not. 140 um of res_high_po puts 0.443 uA in a unit at tt, the DAC's step
-* there (ngspice op at tt).
+* there (0.440 uA with the 18-unit bias sink, ngspice op at tt).
 xdrn vdd dac_nbias 0 sky130_fd_pr__res_high_po w=0.35 l=140
 xddn dac_nbias dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=16
 xdrc vdd dac_vcasc 0 sky130_fd_pr__res_high_po w=0.35 l=62
-xddc dac_vcasc dac_vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=10 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xddc dac_vcasc dac_vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * fixed sink, half step and bit 5 on
-xdc4 rx_in dac_vcasc dac_x4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdc4 rx_in dac_vcasc dac_x4 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdu4 dac_x4 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=7
-xdch rx_in dac_vcasc dac_xh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=3.36 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdch rx_in dac_vcasc dac_xh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xduh1 dac_xh dac_nbias dac_xhm 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xduh2 dac_xhm dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdc5 rx_in dac_vcasc dac_x5 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdc5 rx_in dac_vcasc dac_x5 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdu5 dac_x5 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=32
 
 * bits 0 to 4 off, cascode gates low
-xdc0 rx_in 0 dac_x0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc0 rx_in 0 dac_x0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdu0 dac_x0 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdc1 rx_in 0 dac_x1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc1 rx_in 0 dac_x1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdu1 dac_x1 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2
-xdc2 rx_in 0 dac_x2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdc2 rx_in 0 dac_x2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdu2 dac_x2 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4
-xdc3 rx_in 0 dac_x3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc3 rx_in 0 dac_x3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdu3 dac_x3 dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
-xdc4b rx_in 0 dac_x4b 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdc4b rx_in 0 dac_x4b 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdu4b dac_x4b dac_nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=16
 
 * set the mean light to the sinks' current

@@ -24,9 +24,9 @@ xdac out b5 b4 b3 b2 b1 b0 half pbias pbias nd nd vdda 0 cal_dac
 * Without these every operating point falls back to gmin stepping, which takes ten times as long.
 * va and vb run from 0.75 V hot to 0.94 V cold. At their tt level of 0.87 V some mismatch draws at
 * 0 C still fell back, so they start at 0.9 V.
-.nodeset v(pbias)={vdd-1.1} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
-.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-1.26}
-.nodeset v(xdac.xref.tail)=0.14 v(xdac.xref.nt)=0.95 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.3 v(xdac.xn)=0.45
+.nodeset v(pbias)={vdd-0.92} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
+.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-0.92}
+.nodeset v(xdac.xref.tail)=0.22 v(xdac.xref.nt)=0.62 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.25 v(xdac.xn)=0.42
 .nodeset v(nd)=0.77
 
 vsense rx_in out 0
@@ -130,6 +130,35 @@ setplot const
 if iddc[0] < 0
   set failed = 1
 end
+
+* code-32 current and reference error at both supply ends
+* The inputs follow the supply, so that the input drivers see full logic levels at either end.
+let supply_end = vector(2)
+let supply_end[0] = 1.62
+let supply_end[1] = 1.98
+let iend = vector(2)
+let errend = vector(2)
+let n = 0
+while n < 2
+  let level = supply_end[n]
+  set vs = "$&level"
+  alter vdd dc = $vs
+  alter vdac dc = $vs
+  alter vpd dc = $vs
+  alter vb5 dc = $vs
+  set before = "$curplot"
+  op
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    set failed = 1
+  end
+  let const.iend[const.n] = i(vsense)
+  let const.errend[const.n] = v(xdac.xref.va) - v(xdac.xref.vb)
+  destroy $curplot
+  setplot const
+  let n = n + 1
+end
+
 if $failed = 0
   * derive steps and half step
   let steps = ioff[1,63] - ioff[0,62]
@@ -176,6 +205,20 @@ if $failed = 0
   echo "step_ua = $&step_ua"
   echo "half_ua = $&half_ua"
   echo "idd_ua = $&idd_ua"
+
+  * supply change and the larger reference error of the two ends, with its sign
+  let supply_pct = 100 * abs(iend[1] / iend[0] - 1)
+  let err_low = 1000 * errend[0]
+  let err_high = 1000 * errend[1]
+  let ref_error_mv = err_low
+  if abs(err_high) > abs(err_low)
+    let ref_error_mv = err_high
+  end
+  let i32_low = 1e6 * iend[0]
+  let i32_high = 1e6 * iend[1]
+  echo "dac: code 32 draws $&i32_low uA at 1.62 V and $&i32_high uA at 1.98 V, va less vb $&err_low and $&err_high mV"
+  echo "supply_pct = $&supply_pct"
+  echo "ref_error_mv = $&ref_error_mv"
   let smin = 1e6 * vecmin(steps)
   let i0 = 1e6 * ioff[0]
   let i63 = 1e6 * ioff[63]

@@ -27,9 +27,9 @@ vnb nd nd_drv dc 0 ac 0
 inb 0 nd dc 0 ac 0
 
 * start Newton near the running reference, as in the dac bench
-.nodeset v(pbias)={vdd-1.1} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
-.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-1.26}
-.nodeset v(xdac.xref.tail)=0.14 v(xdac.xref.nt)=0.95 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.3 v(xdac.xn)=0.45
+.nodeset v(pbias)={vdd-0.92} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
+.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-0.92}
+.nodeset v(xdac.xref.tail)=0.22 v(xdac.xref.nt)=0.62 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.25 v(xdac.xn)=0.42
 .nodeset v(nd)=0.77
 
 .control

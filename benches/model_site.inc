@@ -36,7 +36,7 @@ xsamp rx_out samp vdd 0 sampler
 
 * start Newton near the running DAC reference, as in the dac bench
 * Without these many operating points fall back to gmin stepping.
-.nodeset v(xrx.dac_pbias)={vdd-1.1} v(xrx.xdac.xref.va)=0.9 v(xrx.xdac.xref.vb)=0.9
+.nodeset v(xrx.dac_pbias)={vdd-0.92} v(xrx.xdac.xref.va)=0.9 v(xrx.xdac.xref.vb)=0.9
 .nodeset v(xrx.xdac.xref.ve2)=0.85 v(xrx.xdac.xref.vbase)=0.154 v(xrx.xdac.xref.st)=0
-.nodeset v(xrx.xdac.xref.ld)={vdd-1.26} v(xrx.xdac.xref.tail)=0.14 v(xrx.xdac.xref.nt)=0.95
-.nodeset v(xrx.xdac.nbias)=0.85 v(xrx.xdac.vcasc)=1.3 v(xrx.xdac.xn)=0.45 v(xrx.dac_nd)=0.77
+.nodeset v(xrx.xdac.xref.ld)={vdd-0.92} v(xrx.xdac.xref.tail)=0.22 v(xrx.xdac.xref.nt)=0.62
+.nodeset v(xrx.xdac.nbias)=0.85 v(xrx.xdac.vcasc)=1.25 v(xrx.xdac.xn)=0.42 v(xrx.dac_nd)=0.77

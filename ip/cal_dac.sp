@@ -36,13 +36,23 @@ x2 d g vss cal_dac_u16
 
 * PMOS mirror unit, one reference branch current
 .subckt cal_dac_pu d g vdd
-* W/L of 20 keeps Vsg near 1.17 V at ss_cold, so the amplifier output stays above its tail
-xm d g s vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* source resistor of about 17 kohm, 0.11 V at ss_cold
-* It lowers the unit's effective gm/ID from about 15 to 6, so a threshold mismatch moves the copied
-* current 2.6 times less. The mirror carried 45% of the step's spread without it. The resistor's
-* own mismatch adds about 0.3% a unit.
-xrs vdd s vdd sky130_fd_pr__res_high_po w=0.69 l=31
+* lvt at W/L 20: Vsg of 0.73 V at ss_cold, where pfet_01v8 needed 1.17 V
+* The drop under pbias sets the headroom of the amplifier's stack, so pbias now sits at least
+* 0.63 V above ground at 1.62 V (0.33 V with pfet_01v8).
+xm d g s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* source resistor of about 25 kohm, 0.17 V at ss_cold
+* It lowers the unit's gm/ID from about 14 to 4, which pays for the lvt pair's larger threshold
+* mismatch (10.9 against 5.9 mV um). A larger drop leaves the cascode feed no room at 1.62 V.
+xrs vdd s vdd sky130_fd_pr__res_high_po w=0.69 l=46
+.ends
+
+* half unit, the amplifier's load
+* Half the width and twice the resistor at half the current, so that ld sits at pbias's level
+* and the amplifier carries no systematic offset at either supply end.
+.subckt cal_dac_ph d g vdd
+xm d g s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrs1 vdd r1 vdd sky130_fd_pr__res_high_po w=0.69 l=46
+xrs2 r1 s vdd sky130_fd_pr__res_high_po w=0.69 l=46
 .ends
 
 * input driver and cascode gate switch
@@ -77,11 +87,16 @@ xq2h vss vbase ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * R1 of 200 kohm on each side carries Vbe; R1 against R0 makes the branch current track 1/R with no
 * temperature slope of its own, so the unit current holds over 0 to 85 C
+* R1 on the va side is 10% longer. With both pnps nearly off, va less vb is then the branch current
+* times that difference, which keeps the amplifier pulling pbias down until the start-up takes
+* over. With equal strings the mirror's mismatch gave that low-current region either sign, and
+* 22 of 80 draws at ss_cold_low_r held a second equilibrium near pbias 0.87 V.
 xra1 va ra1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xra4 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.35 l=39
-xra5 ra4 vbase vss sky130_fd_pr__res_high_po w=0.35 l=39
+xra5 ra4 ra5 vss sky130_fd_pr__res_high_po w=0.35 l=39
+xra6 ra5 vbase vss sky130_fd_pr__res_high_po w=0.35 l=19.5
 xrb1 vb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=39
@@ -91,28 +106,21 @@ xrb5 rb4 vbase vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrbase vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * error amplifier, vb on the diode side so that a high vb raises pbias
-* The tail bias does not come from pbias: a tail that grows as pbias falls starves the loads and latches the loop.
-* resistor-fed tail diode, 5.9 uA at ss_hot to 14.8 uA at ff_cold
-* With the PMOS tail of the first cut (gate on vss, current following the supply) the degenerated
-* loads left either 48 deg at ff_cold or a 110 ns start-up at ss_hot, whatever capacitance was put
-* on pbias. The resistor's current moves less (55.7 deg at ff_cold, 90 ns start-up at ss_hot).
-xrt vdd nt vss sky130_fd_pr__res_high_po w=0.35 l=70
-* tail diode and tail, equal size
-xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 16 um2 pair, 0.84 mV of threshold sigma a device; va and vb stay light enough to follow the start-up
-* At 8 um2 it carried 13% of the step's spread.
-xin1 ld vb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin2 drive va tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* degenerated lvt loads
-* The loads carried 41% of the step's spread. Their source resistors (36 kohm, 0.16 V at ss_cold)
-* lower their gm/ID from about 10 to 4, and the low threshold pays for that drop, since ld had no
-* headroom left with pfet_01v8. Longer loads or 67 kohm moved the mirror pole at ld below the loop
-* crossover (L=2 rang for over 700 ns at ff_cold, 67 kohm left 43 deg).
-xld1 ld ld sl1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrl1 vdd sl1 vdd sky130_fd_pr__res_high_po w=0.35 l=33
-xld2 drive ld sl2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrl2 vdd sl2 vdd sky130_fd_pr__res_high_po w=0.35 l=33
+* tail fed by one mirror unit
+* Each load then carries half a unit in a half unit, so ld follows pbias over process, temperature
+* and supply. The resistor-fed tail of the previous design moved by 30% from 1.62 to 1.98 V, which
+* left ld up to 0.3 V from pbias and an offset of 1.3 to 2.8 mV at 1.98 V.
+xpt nt pbias vdd cal_dac_pu
+* wide tail diode and tail at W/L 24: 64 mV beyond saturation at ss, 85 C, low resistors
+* At W/L 1 the tail sat 70 to 270 mV inside triode at every corner.
+xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 16 um2 pair at W/L 16, 0.84 mV of threshold sigma a device
+* The wide pair runs near weak inversion, which lifts the tail by about 40 mV over W/L 4.
+xin1 ld vb tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xin2 drive va tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xld1 ld ld vdd cal_dac_ph
+xld2 drive ld vdd cal_dac_ph
 
 * start-up: st pulls pbias down while vb is below about 0.6 V, where the amplifier input is cut off
 * vb falls faster than va when the nodes start at vdd, so the start-up engages sooner.
@@ -125,8 +133,8 @@ xsj drive st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * slew aid: pulls pbias up while va sits far above its running level, as it does when pbias
 * starts low
-* Low threshold, so that it still helps at ss_cold, where pbias runs lowest. In operation it
-* leaks up to 8 nA (ss_cold_low_r), which lowers the reference by 0.3%.
+* Low threshold, so that it still helps at ss_cold. With pbias at least 0.63 V at balance it carries
+* under 1 pA there (dac_margins at every corner and both supply ends).
 xpu vdd va drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * va hold-up
@@ -148,16 +156,17 @@ cw_st st vss 1f
 xref pbias_drv pbias vdd vss cal_dac_ref
 
 * bias loop
-* A follower drives nbias from the drain of a 17-unit bias sink, so the sink carries one mirror
+* A follower drives nbias from the drain of an 18-unit bias sink, so the sink carries one mirror
 * unit and the 3.6 pF of sink gate no longer hangs on a diode of long devices.
-* 17 units, not 16, lower the step by 6%, so that the largest step over mismatch stays within
-* 0.65 uA at ff_cold and ss_cold_low_r while the smallest nominal step (0.38 uA at ss_cold) still
-* reaches 25 uA by code 59.
+* 18 units, not 17, lower the step by 5.5%, because the flat reference holds the 1.62 V current at
+* its 1.98 V value. Over 40 draws at ss_cold_low_r the largest step stays at 0.63 uA at both supply
+* ends, and the smallest nominal step (0.40 uA at ss_cold) still reaches 25 uA by code 56.
 xpn nd_drv pbias vdd cal_dac_pu
 * cascode at the bit density
-xcn nd_drv vcasc xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn nd_drv vcasc xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xun xn nbias vss cal_dac_u16
 xun17 xn nbias vss cal_dac_unit
+xun18 xn nbias vss cal_dac_unit
 
 * native pull-up: nd sits within 0.15 V of nbias, which leaves the PMOS mirror its headroom at 1.62 V
 xfn vdd nd nbias vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -170,7 +179,9 @@ xfp vss nd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 * A resistor, not a mirror: in the first bias loop a short NMOS sink of about the same current
 * raised the input noise at tt by a quarter. The resistor also helps to pull nbias down from vdd.
 xrq nbias vss vss sky130_fd_pr__res_high_po w=1.41 l=28
-* 650 fF on nd gives 63.6 deg and 9.2 dB at ff_cold, where 390 fF gave 49.5 deg and 5.6 dB
+* 650 fF on nd gives 57.2 deg and 7.3 dB at ff_cold
+* 880 fF gave 9.8 dB but a DAC landing of 119 ns at ss_hot. The lvt mirror unit's higher output
+* resistance raised the loop's gain at nd (63.6 deg and 9.2 dB with pfet_01v8).
 * The loop's phase reaches -180 deg near 70 MHz, where the follower's pole and the bias sink's
 * gate-to-drain feedthrough meet, so the crossover must stay well below it. The bias sink's drain
 * charge follows its gate, which feeds nbias back into nd in phase; a series resistor for a zero
@@ -186,10 +197,14 @@ xkv kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xkj vdd kick nd_drv vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
-* a whole mirror unit, for a faster vcasc
-xpc vcasc pbias vdd cal_dac_pu
-* long diode puts vcasc about 0.4 V above the cascode Vgs, so the sinks keep 0.4 V of drain (0.43 V at ss_cold)
-xmc vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=10 ad=0.38 as=0.38 pd=3.18 ps=3.18
+* feed without a source resistor, about 0.7 of a unit's current
+* A degenerated unit left it 65 mV inside triode at ss, 1.62 V, 85 C, low resistors. Its drain
+* margin is 69 mV there, because pbias sets its overdrive and vcasc its drain.
+xpc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* long diode sets vcasc between the feed's and the sinks' needs
+* W=1.5 leaves every sink and cascode at least 64 mV beyond saturation at the corners and crossings
+* (ff, 85 C, low resistors sets the bottom, ss, 85 C, low resistors the top).
+xmc vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 100 fF holds vcasc while the cascode gates switch
 xcc vcasc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -212,41 +227,42 @@ cw_g5 g5 vss 2f
 * fixed sink, 7 units, always on; cascode at the bit density
 * With the lower step, 7 units keep both nominal span ends at least two codes inside the range:
 * 5 uA at code 3.0 (ff_cold) and 25 uA at code 58.5 (ss_cold).
-xc4 out vcasc x4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc4 out vcasc x4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xu4 x4 nbias vss cal_dac_u4
 xu4b2 x4 nbias vss cal_dac_u2
 xu4b1 x4 nbias vss cal_dac_unit
 
 * half-unit sink, two units in series; cascode at the bit density
 xsh half gh vcasc vdd vss cal_dac_switch
-xch out gh xh vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.36 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xch out gh xh vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xuh1 xh nbias xhm vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xuh2 xhm nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * binary sinks
-* Each cascode has about 4 squares a unit, so every bit sees nearly the same drain voltage, and
-* the small cascodes keep out near 11 fF.
+* Each cascode has about 0.5 squares a unit, so every bit sees nearly the same drain voltage.
+* That is twice the first width, which lowers the cascode's Vgs so that vcasc can sit low enough
+* for its feed at 1.62 V; out carries about 5 fF more.
 xs0 b0 g0 vcasc vdd vss cal_dac_switch
-xc0 out g0 x0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc0 out g0 x0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu0 x0 nbias vss cal_dac_unit
 
 xs1 b1 g1 vcasc vdd vss cal_dac_switch
-xc1 out g1 x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1 out g1 x1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xu1 x1 nbias vss cal_dac_u2
 
 xs2 b2 g2 vcasc vdd vss cal_dac_switch
-xc2 out g2 x2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc2 out g2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu2 x2 nbias vss cal_dac_u4
 
 xs3 b3 g3 vcasc vdd vss cal_dac_switch
-xc3 out g3 x3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc3 out g3 x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu3 x3 nbias vss cal_dac_u8
 
 xs4 b4 g4 vcasc vdd vss cal_dac_switch
-xc4b out g4 x4b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc4b out g4 x4b vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xu4b x4b nbias vss cal_dac_u16
 
 xs5 b5 g5 vcasc vdd vss cal_dac_switch
-xc5 out g5 x5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc5 out g5 x5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xu5 x5 nbias vss cal_dac_u32
 .ends
