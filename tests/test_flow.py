@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from flow import FlowError, read_text, read_timing, setup_warnings  # noqa: E402
+from flow import FlowError, read_text, read_timing, setup_warnings, unannotated_drivers  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -21,6 +21,66 @@ def timing(name, corner="slow"):
 def test_clean_log_gives_its_slacks():
     print("reading flow_timing_clean.log")
     assert timing("flow_timing_clean.log") == {"setup": 9.2952, "hold": 0.9286}
+    print("reading flow_timing_clean_fast.log")
+    assert timing("flow_timing_clean_fast.log", "fast") == {"setup": 9.7183, "hold": 0.2535}
+
+
+def test_outputs_without_a_load_are_left_out():
+    print("reading the annotation report of flow_timing_clean.log")
+    assert unannotated_drivers((CASES / "flow_timing_clean.log").read_text(), "case") == ([], [], 3)
+
+
+# Parasitics read with a warning or left unannotated
+
+@pytest.mark.parametrize("name, message", [
+    ("flow_timing_annotation_warning.log", r"2 warnings, \[WARNING STA-1650\] .* net _23x_ not found"),
+    ("flow_timing_pin_warning.log", r"2 warnings, \[WARNING STA-1647\] .* pin _51_:Q9 not found"),
+])
+def test_spef_warning_fails(name, message):
+    print(f"reading {name}, whose SPEF names a net or pin that the design lacks")
+    with pytest.raises(FlowError, match=message):
+        timing(name)
+
+
+def test_warning_anywhere_outside_check_setup_fails():
+    print("reading flow_timing_clean.log with a warning after the reports")
+    text = (CASES / "flow_timing_clean.log").read_text() + "Warning: made-up warning after the reports.\n"
+    with pytest.raises(FlowError, match="1 warnings, Warning: made-up"):
+        read_timing(text, "slow", "case")
+
+
+def test_unannotated_driver_fails():
+    print("reading flow_timing_unannotated.log, whose SPEF lacks the net of _49_/Y")
+    with pytest.raises(FlowError, match=r"parasitics not annotated, 1 unannotated drivers \(_49_/Y\)"):
+        timing("flow_timing_unannotated.log")
+
+
+def test_partly_annotated_driver_fails():
+    print("reading flow_timing_partial.log, whose SPEF leaves out the load code[0] of output4/X")
+    with pytest.raises(FlowError, match=r"1 partially unannotated drivers \(output4/X \(to code\[0\]\)\)"):
+        timing("flow_timing_partial.log")
+
+
+def test_loaded_driver_is_not_left_out():
+    print("reading flow_timing_clean.log without the line that marks _87_/SUM as unloaded")
+    text = (CASES / "flow_timing_clean.log").read_text().replace("no load _87_/SUM\n", "")
+    with pytest.raises(FlowError, match=r"1 unannotated drivers \(_87_/SUM\)"):
+        read_timing(text, "slow", "case")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("annotation begins\n", "", "no single annotation block"),
+    ("annotation ends\n", "annotation ends\nannotation ends\n", "no single annotation block"),
+    ("Found 3 unannotated drivers.", "Found 4 unannotated drivers.", "counts 4 unannotated drivers and lists 3"),
+    ("Found 0 partially unannotated drivers.\n", "", "no count of partially unannotated drivers"),
+    ("no load clkload0/Y\n", "no load clkload0/Y\nannotated 80 of 83\n", "unread line in the annotation report"),
+])
+def test_garbled_annotation_report_fails(old, new, message):
+    print(f"reading flow_timing_clean.log with {old.strip()!r} changed")
+    text = (CASES / "flow_timing_clean.log").read_text()
+    assert old in text
+    with pytest.raises(FlowError, match=message):
+        read_timing(text.replace(old, new), "slow", "case")
 
 
 def test_unconstrained_endpoints_fail():

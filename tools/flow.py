@@ -28,6 +28,13 @@ STAGES = [
 ]
 CORNERS = ["slow", "fast"]
 SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
+WARNING = re.compile(r"^\s*(\[WARNING|Warning)")
+ANNOTATION_COUNT = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+
+# Warnings that a timing log may hold outside its check_setup block, each with
+# the reason it is let through. The routed design's logs at both corners hold
+# none, so the list is empty.
+KNOWN_WARNINGS = ()
 
 
 class FlowError(Exception):
@@ -100,15 +107,12 @@ def route_violations(logs):
 def setup_warnings(text, source):
     """Return {warning: objects} of the check_setup block that final_timing.tcl marks in a timing log."""
     lines = text.splitlines()
-    begins = [index for index, line in enumerate(lines) if line.strip() == "check_setup begins"]
-    ends = [index for index, line in enumerate(lines) if re.match(r"^check_setup ends, clean [01]$", line.strip())]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise FlowError(f"{source}: no single check_setup block between its two marks")
-    clean = lines[ends[0]].strip().endswith("1")
+    begin, end = marked_block(lines, "check_setup begins", r"^check_setup ends, clean [01]$", source)
+    clean = lines[end].strip().endswith("1")
 
     # Read each warning's count and the objects listed under it
     warnings, counts, current = {}, {}, None
-    for line in lines[begins[0] + 1:ends[0]]:
+    for line in lines[begin + 1:end]:
         match = SETUP_WARNING.match(line.strip())
         if match:
             current = match.group(2)
@@ -125,17 +129,71 @@ def setup_warnings(text, source):
     return warnings
 
 
+def marked_block(lines, begin, end, source):
+    """Return the indices of the lines between a block's two marks, which must appear once each."""
+    begins = [index for index, line in enumerate(lines) if line.strip() == begin]
+    ends = [index for index, line in enumerate(lines) if re.match(end, line.strip())]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise FlowError(f"{source}: no single {begin.split()[0]} block between its two marks")
+    return begins[0], ends[0]
+
+
+def unannotated_drivers(text, source):
+    """Return the drivers with a load that the annotation block of a timing log finds without parasitics."""
+    lines = text.splitlines()
+    begin, end = marked_block(lines, "annotation begins", r"^annotation ends$", source)
+
+    # Read the two counts, the drivers under each and the outputs without a load
+    found, counts, unloaded, current = {}, {}, set(), None
+    for line in lines[begin + 1:end]:
+        count = ANNOTATION_COUNT.match(line.strip())
+        if count:
+            current = count.group(2)
+            if current in counts:
+                raise FlowError(f"{source}: two counts of {current} drivers")
+            counts[current], found[current] = int(count.group(1)), []
+        elif line.startswith("no load "):
+            unloaded.add(line[len("no load "):].strip())
+            current = None
+        elif re.match(r"^ \S", line) and current is not None:
+            found[current].append([line.strip().replace("\\", "")])
+        elif re.match(r"^  \S", line) and current == "partially unannotated" and found[current]:
+            found[current][-1].append(line.strip().replace("\\", ""))
+        else:
+            raise FlowError(f"{source}: unread line in the annotation report: '{line.strip()}'")
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in counts:
+            raise FlowError(f"{source}: the annotation report holds no count of {kind} drivers")
+        if len(found[kind]) != counts[kind]:
+            raise FlowError(f"{source}: the annotation report counts {counts[kind]} {kind} drivers "
+                            f"and lists {len(found[kind])}")
+
+    # An output that drives no load carries no parasitics and costs no delay
+    missing = [entry[0] for entry in found["unannotated"] if entry[0] not in unloaded]
+    partial = [f"{entry[0]} (to {', '.join(entry[1:])})" for entry in found["partially unannotated"]]
+    return missing, partial, len(found["unannotated"]) - len(missing)
+
+
 def read_timing(text, corner, source):
     """Return the setup and hold slack of one corner's timing log, failing on any gap in the constraints."""
 
-    # Check the session and pass on its other warnings
+    # Check the session
     if not re.search(r"^Timing at the " + corner + r" corner$", text, re.MULTILINE):
         raise FlowError(f"{source} does not come from the {corner} corner")
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for line in lines:
         if re.match(r"^(\[ERROR|Error)", line):
             raise FlowError(f"{source}: {line.strip()}")
-        if re.match(r"^(\[WARNING|Warning)", line) and not SETUP_WARNING.match(line.strip()):
-            report(f"{Path(source).name}: {line.strip()}")
+
+    # Fail on a warning outside check_setup, such as a SPEF net or pin that was not found
+    begin, end = marked_block(lines, "check_setup begins", r"^check_setup ends, clean [01]$", source)
+    warnings = [line.strip() for index, line in enumerate(lines)
+                if WARNING.match(line) and not begin < index < end
+                and not any(re.search(pattern, line) for pattern, _ in KNOWN_WARNINGS)]
+    if warnings:
+        shown = list(dict.fromkeys(warnings))
+        raise FlowError(f"{source}: {len(warnings)} warnings, {'; '.join(shown[:3])}"
+                        + ("; ..." if len(shown) > 3 else ""))
 
     # Unconstrained or unclocked endpoints leave a slack that looks met
     warnings = setup_warnings(text, source)
@@ -144,6 +202,18 @@ def read_timing(text, corner, source):
                           for warning, objects in warnings.items())
         raise FlowError(f"{source}: check_setup found {found}")
     report(f"{Path(source).name}: check_setup finds no unconstrained or unclocked endpoint")
+
+    # Slack from wires without parasitics looks met
+    missing, partial, unloaded = unannotated_drivers(text, source)
+    found = []
+    if missing:
+        found.append(f"{len(missing)} unannotated drivers ({', '.join(missing[:3])}{', ...' if len(missing) > 3 else ''})")
+    if partial:
+        found.append(f"{len(partial)} partially unannotated drivers ({', '.join(partial[:3])})")
+    if found:
+        raise FlowError(f"{source}: parasitics not annotated, {'; '.join(found)}")
+    report(f"{Path(source).name}: parasitics annotated on every driver with a load "
+           f"({unloaded} outputs without a load left out)")
 
     slacks = {}
     for side, name in (("max", "setup"), ("min", "hold")):

@@ -29,6 +29,20 @@ puts "Timing at the $corner corner"
 puts "check_setup begins"
 set setup_clean [check_setup -verbose]
 puts "check_setup ends, clean $setup_clean"
+
+# Mark the annotation report and list the outputs that drive no load,
+# because those carry no parasitics and are counted as unannotated.
+puts "annotation begins"
+report_parasitic_annotation -report_unannotated
+foreach pin [get_pins -hierarchical * -filter "direction == output"] {
+  set net [$pin net]
+  if {$net eq "NULL" || [llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+      + [llength [get_ports -quiet -of_objects $net -filter "direction == output"]] == 0} {
+    puts "no load [get_full_name $pin]"
+  }
+}
+puts "annotation ends"
+
 report_checks -path_delay max -format full_clock_expanded -fields {slew capacitance fanout} -digits 4
 report_checks -path_delay min -format full_clock_expanded -fields {slew capacitance fanout} -digits 4
 report_worst_slack -max -digits 4
