@@ -118,6 +118,29 @@ def test_missing_la2_output_is_refused():
         read_coupling(expand_includes(CASES / "coupling_no_la2.spice"))
 
 
+def test_net_in_pieces_is_refused(tmp_path):
+    # Read by exact name, rx_out to rx_in would be 0 fF here and la_mid to the inputs 0 fF
+    print("reading coupling_pieces.spice, whose rx_in and la_mid are split into NET__1 pieces")
+    with pytest.raises(NetlistError, match=r"splits la_mid, rx_in into pieces \(la_mid__1, rx_in__1\)"):
+        read_coupling(expand_includes(CASES / "coupling_pieces.spice"))
+    result = run_script(tmp_path, CASES / "coupling_pieces.spice")
+    assert result.returncode != 0
+    assert "would read 0 fF" in result.stderr
+    assert "c_in_out_ff" not in result.stdout and "chain_gm_db" not in result.stdout
+
+
+def test_piece_inside_a_placed_subcircuit_is_refused():
+    print("reading a hierarchical rx_core that wires a stage to tia_out__2")
+    with pytest.raises(NetlistError, match=r"splits tia_out into pieces \(tia_out__2\)"):
+        read_coupling(HIERARCHY.replace("xs2 tia_out mid", "xs2 tia_out__2 mid"))
+
+
+def test_net_with_a_similar_name_is_read():
+    print("reading coupling_known.spice with an inner net named rx_in__bias")
+    text = (CASES / "coupling_known.spice").read_text().replace("C11 xla_n2 vdd 3f", "C11 rx_in__bias vdd 3f")
+    assert read_coupling(text).to_inputs * 1e15 == pytest.approx(0.2)
+
+
 # Chain margin
 
 def test_chain_margin_known_answer():

@@ -29,6 +29,7 @@ CHAIN = (("la_mid", "la_mid", "v(la_mid)"),
          ("la2_out", "xla_n2", "v(xcore.xla_n2)"),
          ("rx_out", "rx_out", "v(rx_out)"))
 NETS = (OUTPUT,) + INPUTS + (TIA_OUTPUT,) + tuple(net for _, net, _ in CHAIN if net != OUTPUT)
+PIECE = re.compile("(" + "|".join(NETS) + r")__\d+")
 
 # ext2spice writes a capacitance under about 1 aF as 0, so a zero counts as 1 aF
 RESOLUTION_F = 1e-18
@@ -198,6 +199,15 @@ def read_coupling(text, cell=CELL):
     present = set(ports)
     for tokens in statements:
         present.update(tokens[1:])
+
+    # Refuse a net split into pieces, because its capacitors are read by its exact name
+    pieces = sorted(node for node in present | {node for pair in pairs for node in pair} if PIECE.fullmatch(node))
+    if pieces:
+        nets = sorted({PIECE.fullmatch(node).group(1) for node in pieces})
+        raise NetlistError(f".subckt {cell} splits {', '.join(nets)} into pieces ({', '.join(pieces[:4])}"
+                           f"{', ...' if len(pieces) > 4 else ''}), as an extraction with resistance does, "
+                           f"so coupling to the pieces would read 0 fF")
+
     missing = [name for name in NETS if name not in present]
     if missing:
         raise NetlistError(f".subckt {cell} has no net {', '.join(missing)}")
