@@ -2,6 +2,8 @@
 
 import importlib.util
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -129,3 +131,69 @@ def test_error_rates_at_their_own_swing():
     assert figures["ber_10u"]["log10_worst"] == pytest.approx(-2.1835292, abs=1e-6)
     assert figures["ber_10u"]["median"] == pytest.approx(6.5534617e-3, rel=1e-6)
     assert figures["ber_20u"]["log10_worst"] == pytest.approx(-6.4604151, abs=1e-6)
+
+
+# Commit of the block runs
+
+SCRIPT = ROOT / "tools" / "yield.py"
+CORNERS = ("ss_cold", "ss_cold_low_r", "ss_hot")
+
+
+def reused_runs(work, revisions):
+    """Lay out 40 copies of model_record_good.json a corner, each corner's revision record from tests/cases."""
+    for corner in CORNERS:
+        for sample in range(40):
+            run = work / f"runs_{corner}" / "spec" / "model" / f"{corner}_sample_{sample}"
+            run.mkdir(parents=True)
+            (run / "model_record.json").write_text((CASES / "model_record_good.json").read_text())
+        if revisions.get(corner):
+            (work / f"runs_{corner}.revision").write_text((CASES / revisions[corner]).read_text())
+
+
+def run_reuse(tmp_path):
+    command = [sys.executable, str(SCRIPT), "-n", "2", "--reuse", "--work", str(tmp_path / "work"),
+               "--report", str(tmp_path / "yield.md"), "--summary", str(tmp_path / "summary.json")]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def head():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+
+
+def test_reuse_names_the_commit_of_the_runs(tmp_path):
+    print("make yield --reuse on runs recorded as made on commit c82769d")
+    reused_runs(tmp_path / "work", dict.fromkeys(CORNERS, "yield_runs_older.revision"))
+    result = run_reuse(tmp_path)
+    assert result.returncode == 0, result.stderr
+    source = json.loads((tmp_path / "summary.json").read_text())["source"]
+    assert source == "model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit c82769d"
+    report = (tmp_path / "yield.md").read_text()
+    assert f"Block runs: {source}." in report
+    assert head() != "c82769d" and head() not in report
+
+
+def test_reuse_names_each_corners_commit(tmp_path):
+    print("make yield --reuse on runs of two revisions")
+    reused_runs(tmp_path / "work", {"ss_cold": "yield_runs_older.revision", "ss_cold_low_r": "yield_runs_older.revision",
+                                    "ss_hot": None})
+    (tmp_path / "work" / "runs_ss_hot.revision").write_text(f"commit {head()}\n")
+    result = run_reuse(tmp_path)
+    assert result.returncode == 0, result.stderr
+    source = json.loads((tmp_path / "summary.json").read_text())["source"]
+    assert source == (f"model bench, 40 samples a corner, ss_cold on commit c82769d, ss_cold_low_r on commit "
+                      f"c82769d and ss_hot on commit {head()}")
+
+
+@pytest.mark.parametrize("record, message", [
+    (None, "runs_ss_cold_low_r.revision is missing"),
+    ("yield_runs_garbled.revision", "cannot read 'commit c82769d plus' as a revision"),
+])
+def test_reuse_without_a_readable_commit_fails(tmp_path, record, message):
+    print(f"make yield --reuse with ss_cold_low_r's revision record {record}")
+    reused_runs(tmp_path / "work", {"ss_cold": "yield_runs_older.revision", "ss_cold_low_r": record,
+                                    "ss_hot": "yield_runs_older.revision"})
+    result = run_reuse(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "yield.md").exists() and not (tmp_path / "summary.json").exists()

@@ -5,6 +5,7 @@ import argparse
 import datetime
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,15 +33,44 @@ class YieldError(RuntimeError):
 
 # Block runs
 
+def revision_file(folder):
+    # Keep the record beside the runs, because signoff refuses an --out folder holding files it did not write
+    return folder.parent / f"{folder.name}.revision"
+
+
 def run_model_bench(corner, folder, jobs):
-    """Run the model bench on every mismatch sample of one corner."""
+    """Run the model bench on every mismatch sample of one corner and record the tree it ran on."""
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", str(SAMPLES),
                "-j", str(jobs), "--out", str(folder)]
+    made_on = revision(ROOT)
+    revision_file(folder).unlink(missing_ok=True)
     print(f"yield: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder.parent / f"{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise YieldError(f"model bench at {corner} failed, see {folder.parent / (corner + '.log')}")
+    revision_file(folder).write_text(made_on + "\n")
+
+
+def runs_revision(folder):
+    """Return the revision recorded beside a corner's runs when they were made."""
+    path = revision_file(folder)
+    if not path.is_file():
+        raise YieldError(f"{path} is missing, so the commit of the runs in {folder} is unknown; "
+                         f"run the model bench again without --reuse")
+    text = path.read_text().strip()
+    if not re.fullmatch(r"commit [0-9a-f]{7,40}( plus uncommitted changes)?|a tree outside git", text):
+        raise YieldError(f"{path}: cannot read {text!r} as a revision")
+    return text
+
+
+def describe_runs(made_on):
+    """Name the block runs and the revision of each corner's, once when they share it."""
+    revisions = set(made_on.values())
+    if len(revisions) == 1:
+        return f"model bench, {SAMPLES} samples at {', '.join(made_on)}, {revisions.pop()}"
+    each = [f"{corner} on {text}" for corner, text in made_on.items()]
+    return f"model bench, {SAMPLES} samples a corner, {', '.join(each[:-1])} and {each[-1]}"
 
 
 def read_records(folder, corner):
@@ -203,25 +233,27 @@ def main():
     parser.add_argument("-n", type=int, default=2000, help="parameter sets a corner")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--jobs", type=int, default=8)
-    parser.add_argument("--reuse", action="store_true", help="read the block runs already in build/yield")
+    parser.add_argument("--reuse", action="store_true", help="read the block runs already in the work folder")
+    parser.add_argument("--work", default=str(ROOT / "build" / "yield"), help="folder of the block runs")
     parser.add_argument("--report", default=str(ROOT / "doc" / "yield.md"))
     parser.add_argument("--summary", default=str(ROOT / "build" / "yield" / "summary.json"))
     args = parser.parse_args()
     if args.n < 2:
         raise YieldError("N must be at least 2")
 
-    work = ROOT / "build" / "yield"
+    work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     rng = np.random.default_rng(args.seed)
     summary = {"command": f"make yield N={args.n}", "n": args.n, "seed": args.seed, "corners": {},
                "date": datetime.date.today().isoformat()}
-    distributions = {}
-    summary["source"] = f"model bench, {SAMPLES} samples at {', '.join(CORNERS)}, {revision(ROOT)}"
+    distributions, made_on = {}, {}
 
     for corner in CORNERS:
         folder = work / f"runs_{corner}"
         if not args.reuse:
             run_model_bench(corner, folder, args.jobs)
+        made_on[corner] = runs_revision(folder)
+        print(f"yield: {corner} runs made on {made_on[corner]}", flush=True)
         records = read_records(folder, corner)
         distributions[corner] = fit(records)
         summary["corners"][corner] = corner_figures(distributions[corner], args.n, rng)
@@ -230,6 +262,7 @@ def main():
               f"{figures['residual_sigma_ua']:.3f} uA, worst BER at 10 uA pp "
               f"1e{figures['ber_10u']['log10_worst']:.0f}", flush=True)
 
+    summary["source"] = describe_runs(made_on)
     Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
     Path(args.summary).write_text(json.dumps(summary, indent=1) + "\n")
     write_report(args.report, summary, distributions)
