@@ -111,3 +111,24 @@ def test_done_after_data_fails(tmp_path):
     assert result.returncode != 0
     assert "after the data started" in result.stderr
     assert not figures
+
+
+def test_done_before_reset_release_fails(tmp_path):
+    print("post script on a record whose done rises at 250 ns, before the reset's release at 300 ns")
+    write_record(tmp_path / "rx.dat", done=250e-9)
+    shutil.copy(CASES / "stimulus_2g5.txt", tmp_path / "stimulus.txt")
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "before the reset's release at 300 ns" in result.stderr
+    assert not figures
+
+
+def test_done_soon_after_release_gives_its_time(tmp_path):
+    print("post script on a record whose done rises at 310 ns, after the release and before the data")
+    write_record(tmp_path / "rx.dat", done=310e-9)
+    shutil.copy(CASES / "stimulus_2g5.txt", tmp_path / "stimulus.txt")
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["cal_time_ns"] == pytest.approx(10.0, abs=0.05)
+    assert figures["cal_code"] == CODE
+    assert figures["bit_errors"] == 0

@@ -39,10 +39,12 @@ def figures(folder, vdd):
     print(f"UI {stimulus.ui * 1e9:.6g} ns, data from {stimulus.t0 * 1e6:.6g} us, seed {stimulus.seed:#x}",
           file=sys.stderr)
 
-    # Calibration time and code, only once done has risen, and before the data
+    # Calibration time and code, only once done has risen, after the reset's release and before the data
     done = done_time(t, record["v(done)"], vdd / 2)
     if done is None:
         print("done never rose; cal_time_ns and cal_code are not printed", file=sys.stderr)
+    elif done <= RESET_RELEASE:
+        raise ValueError(f"done rose at {done * 1e9:.4g} ns, before the reset's release at {RESET_RELEASE * 1e9:.4g} ns")
     elif done >= stimulus.t0:
         raise ValueError(f"done rose at {done * 1e6:.4g} us, after the data started at {stimulus.t0 * 1e6:.4g} us")
     else:
