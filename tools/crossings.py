@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nahrix.config import load_config  # noqa: E402
-from nahrix.revision import revision  # noqa: E402
+from nahrix.revision import revision, tracked_changes  # noqa: E402
 
 CONFIG = Path("signoff/crossings.toml")
 OUT = Path("build/crossings")
@@ -23,6 +23,23 @@ DEFAULT_JOBS = 3
 TIMEOUT_S = 1800
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 CELL_TITLE = re.compile(r"^\* ([A-Za-z_]\w*)(?:, (.+))?$")
+ON_SCHEMATIC = " on the schematic"
+
+
+class CrossingsError(RuntimeError):
+    pass
+
+
+def committed_revision(root):
+    """Return the checked-out commit, refusing a tree whose tracked files differ from it."""
+    changes = tracked_changes(root)
+    if changes is None:
+        raise CrossingsError(f"{root} is not a git work tree, so the page could not name the commit it ran on")
+    if changes:
+        raise CrossingsError(f"{len(changes)} tracked files differ from the checked-out commit "
+                             f"({', '.join(changes[:5])}{', ...' if len(changes) > 5 else ''}); commit them "
+                             f"first, so that the page names the tree that was simulated")
+    return revision(root)
 
 
 def describe(corner):
@@ -42,6 +59,37 @@ def netlist_sources(folder):
     return sources
 
 
+def netlist_text(sources):
+    """Name the netlists of one run, such as 'rx_core extracted by Magic and the schematics of cal_dac and clk_buf'."""
+    def names(cells):
+        return cells[0] if len(cells) == 1 else f"{', '.join(cells[:-1])} and {cells[-1]}"
+
+    if not sources:
+        return "netlists that the run did not name"
+    groups = {}
+    for name, source in sorted(sources.items()):
+        groups.setdefault(source, []).append(name)
+    parts = [f"{names(cells)} {source}" for source, cells in groups.items() if source != "schematic"]
+    if "schematic" in groups:
+        cells = groups["schematic"]
+        parts.append(f"the schematic{'s' * (len(cells) > 1)} of {names(cells)}")
+    return " and ".join(parts)
+
+
+def source_failure(outcome):
+    """Return why the netlists that a run simulated cannot be named, or ''."""
+    sources = outcome["sources"]
+    if not sources:
+        return "signoff wrote no cells.spice that names the run's netlists"
+    schematic = any(source == "schematic" for source in sources.values())
+    for row in outcome["rows"]:
+        if row["status"].removesuffix(ON_SCHEMATIC) in ("met", "missed", "measured"):
+            if row["status"].endswith(ON_SCHEMATIC) != schematic:
+                return (f"row {row['name']} reads '{row['status']}', and the run's cells.spice holds "
+                        f"{netlist_text(sources)}")
+    return ""
+
+
 def run(corner, bench):
     out = OUT / f"{corner}_{bench}"
     log = OUT / f"{corner}_{bench}.log"
@@ -57,9 +105,8 @@ def run(corner, bench):
                  for part in (error.stdout, error.stderr)]
         text, status = "".join(parts) + f"\ntimed out after {TIMEOUT_S} s", None
     (ROOT / log).write_text(" ".join(command) + "\n" + text)
-    outcome = parse(corner, bench, text, status)
+    outcome = read_run(corner, bench, text, status, out)
     outcome["log"] = log
-    outcome["sources"] = netlist_sources(out)
     print(f"crossings: {corner} {bench} finished in {time.monotonic() - start:.0f} s, "
           f"{len(outcome['figures'])} figures, {len(outcome['rows'])} rows"
           + (f", failed ({outcome['failure']})" if outcome["failure"] else ""), flush=True)
@@ -94,6 +141,15 @@ def parse(corner, bench, text, status):
     return {"corner": corner, "bench": bench, "figures": figures, "rows": rows, "failure": failure}
 
 
+def read_run(corner, bench, text, status, folder):
+    """Return a run's figures, rows, netlists and failure from signoff's output and the run's folder."""
+    outcome = parse(corner, bench, text, status)
+    outcome["sources"] = netlist_sources(folder)
+    if not outcome["failure"]:
+        outcome["failure"] = source_failure(outcome)
+    return outcome
+
+
 def verdicts(outcome, specifications):
     """Return {figure: [verdict text]} for the rows that a run judged."""
     found = {}
@@ -105,12 +161,13 @@ def verdicts(outcome, specifications):
             name = f"{name} ({where.group(1).strip()})"
         key = name if bench == outcome["bench"] else ""
         limit = re.search(r"\((at (?:least|most) [^)]*)\)", row["detail"])
-        text = f"{row['name']}: {row['status']}" + (f" ({limit.group(1)})" if limit else "")
+        text = (f"{row['name']}: {row['status'].removesuffix(ON_SCHEMATIC)}" + (f" ({limit.group(1)})" if limit else "")
+                + f" on {netlist_text(outcome['sources'])}")
         found.setdefault(key, []).append(text)
     return found
 
 
-def cell(text, length=240):
+def cell(text, length=400):
     text = re.sub(r"\s+", " ", text).replace("|", "\\|")
     return text if len(text) <= length else text[:length - 3] + "..."
 
@@ -122,7 +179,7 @@ def count_misses(outcomes):
     return failures, missed
 
 
-def write_document(corners, outcomes, specifications, jobs, failures, missed):
+def write_document(corners, outcomes, specifications, jobs, failures, missed, made_on, path=ROOT / DOCUMENT):
     sources = {}
     for outcome in outcomes:
         for name, source in outcome.get("sources", {}).items():
@@ -147,7 +204,7 @@ def write_document(corners, outcomes, specifications, jobs, failures, missed):
                      f"{corner.get('res', 'typical')} |")
     lines += [
         "",
-        f"The last run, on {revision(ROOT)} and {time.strftime('%Y-%m-%d')}, made {len(outcomes)} bench runs, "
+        f"The last run, on {made_on} and {time.strftime('%Y-%m-%d')}, made {len(outcomes)} bench runs, "
         f"{jobs} at a time. Of these, {failures} failed to run, "
         f"and {missed} row verdicts were other than met. The runs simulated these netlists:",
         "",
@@ -174,7 +231,7 @@ def write_document(corners, outcomes, specifications, jobs, failures, missed):
                 lines.append(f"| {outcome['bench']} | {name} | {value} | {cell(verdict)} |")
             for verdict in found.get("", []):
                 lines.append(f"| {outcome['bench']} | none | none | {cell(verdict)} |")
-    (ROOT / DOCUMENT).write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -184,6 +241,13 @@ def main():
     arguments = parser.parse_args()
     jobs = max(1, min(arguments.jobs, DEFAULT_JOBS))
     benches = [name for name in arguments.benches.split(",") if name]
+
+    # Refuse a tree with uncommitted changes, because the page names a commit
+    try:
+        made_on = committed_revision(ROOT)
+    except CrossingsError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 2
 
     # Read the crossings and the rows they judge
     corners, specifications = load_config(ROOT, CONFIG)
@@ -202,8 +266,16 @@ def main():
                 enumerate((corner, bench) for corner in corners for bench in benches)}
     results.sort(key=lambda outcome: position[(outcome["corner"], outcome["bench"])])
 
+    # Check the tree again, since the runs take a while
+    try:
+        if committed_revision(ROOT) != made_on:
+            raise CrossingsError(f"the tree moved from {made_on} to {revision(ROOT)} during the runs")
+    except CrossingsError as error:
+        print(f"crossings: {error}; {DOCUMENT} not written", file=sys.stderr)
+        return 2
+
     failures, missed = count_misses(results)
-    write_document(corners, results, specifications, jobs, failures, missed)
+    write_document(corners, results, specifications, jobs, failures, missed, made_on)
     print(f"crossings: {DOCUMENT} written, {failures} benches failed to run, {missed} rows not met", flush=True)
     return 1 if failures or missed else 0
 
