@@ -1,5 +1,6 @@
 """Configuration rows"""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -23,3 +24,18 @@ def load_corners(root, path):
     for included in [includes] if isinstance(includes, str) else includes:
         corners += load_corners(root, included)
     return corners + data.get("corner", [])
+
+
+CELL_TITLE = re.compile(r"^\* ([A-Za-z_]\w*)(?:, (.+))?$")
+
+
+def netlist_sources(paths):
+    """Return {cell: 'schematic' or how it was extracted} from the cells.spice files that signoff wrote for runs."""
+    sources = {}
+    for path in sorted(paths):
+        lines = Path(path).read_text().splitlines()
+        for line, following in zip(lines, lines[1:]):
+            match = CELL_TITLE.match(line.strip())
+            if match and following.lower().startswith(".subckt"):
+                sources[match.group(1)] = match.group(2) or "schematic"
+    return sources

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nahrix.config import load_config  # noqa: E402
+from nahrix.config import load_config, netlist_sources as config_sources  # noqa: E402
 from nahrix.revision import revision, tracked_changes  # noqa: E402
 
 CONFIG = Path("signoff/crossings.toml")
@@ -22,7 +22,6 @@ BENCHES = ("ac", "stability", "startup", "dac", "dac_loops", "noise", "coupling"
 DEFAULT_JOBS = 3
 TIMEOUT_S = 1800
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-CELL_TITLE = re.compile(r"^\* ([A-Za-z_]\w*)(?:, (.+))?$")
 ON_SCHEMATIC = " on the schematic"
 
 
@@ -49,14 +48,7 @@ def describe(corner):
 
 def netlist_sources(folder):
     """Return {cell: 'schematic' or how it was extracted} from the cells that signoff wrote for a run."""
-    sources = {}
-    for path in sorted((ROOT / folder).glob("spec/*/*/cells.spice")):
-        lines = path.read_text().splitlines()
-        for line, following in zip(lines, lines[1:]):
-            match = CELL_TITLE.match(line.strip())
-            if match and following.lower().startswith(".subckt"):
-                sources[match.group(1)] = match.group(2) or "schematic"
-    return sources
+    return config_sources((ROOT / folder).glob("spec/*/*/cells.spice"))
 
 
 def netlist_text(sources):

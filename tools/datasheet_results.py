@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nahrix.config import load_config, load_corners  # noqa: E402
+from nahrix.config import load_config, load_corners, netlist_sources  # noqa: E402
 
 CONFIGS = {"nahrix": Path("signoff/nahrix.toml"), "rx_core": Path("signoff/rx_core.toml")}
 PENDING = Path("signoff/pending")
@@ -249,15 +249,9 @@ def extracted_by_report(run, library):
 
 def netlist_cells(folder, bench, library):
     """Return the library cells that a bench's runs held, and those titled as extracted, from cells.spice."""
-    held, extracted = set(), set()
-    for path in (ROOT / folder).glob(f"spec/{bench}/*/cells.spice"):
-        for line in path.read_text().splitlines():
-            subcircuit = re.match(r"^\.subckt\s+(\S+)", line, re.I)
-            if subcircuit and subcircuit.group(1) in library:
-                held.add(subcircuit.group(1))
-            title = re.match(r"^\* (\w+), extracted", line)
-            if title and title.group(1) in library:
-                extracted.add(title.group(1))
+    sources = netlist_sources((ROOT / folder).glob(f"spec/{bench}/*/cells.spice"))
+    held = {cell for cell in sources if cell in library}
+    extracted = {cell for cell in held if sources[cell].startswith("extracted")}
     return held, extracted
 
 
