@@ -67,7 +67,7 @@ let margin_load1_mv = 1000 * (abs(@m.xdac.xref.xld1.xm.msky130_fd_pr__pfet_01v8_
 echo "margin_load1_mv = $&margin_load1_mv"
 let margin_load2_mv = 1000 * (abs(@m.xdac.xref.xld2.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xref.xld2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_load2_mv = $&margin_load2_mv"
-let margin_tail_feed_mv = 1000 * (abs(@m.xdac.xref.xpt.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xref.xpt.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_tail_feed_mv = 1000 * (abs(@m.xdac.xref.xpt1.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xref.xpt1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_tail_feed_mv = $&margin_tail_feed_mv"
 let margin_mirror_a_mv = 1000 * (abs(@m.xdac.xref.xpa.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xref.xpa.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_mirror_a_mv = $&margin_mirror_a_mv"

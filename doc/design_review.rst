@@ -5,7 +5,10 @@ The plan of the receiver was reviewed before any design work by readers who had 
 requirements and the plan (R1 to R9). Two further cases came from a second reading of the
 plan (S1, S2), four from the review of the revision after the first cut (R10 to R13), nine
 from the review of the drawn core (R14 to R22) and four from a reading of the plan's answer
-to it (R23 to R26, of which R26 concerns the drawn DAC and is not answered here).
+to it (R23 to R26, of which R26 concerns the drawn DAC and is not answered here). Nine
+more came from the review of the closed DAC and the tools (R27 to R35) and five from a
+reading of the plan's answer to it (R36 to R40, of which R40 concerns the drawn DAC and is
+not answered here).
 Each finding comes with a concrete failing case, and the plan carries every fix. The last
 column names the test or run that covers the finding today and says plainly what is not
 run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.toml in
@@ -272,3 +275,127 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
        from 5.5% to 2.2% at ss_cold_low_r and 2.6% at ff_cold.
      - dac_step_mismatch and the span rows over mismatch in CI; the step's spread per
        attempt in the design notes, section "Revision: calibration DAC over mismatch".
+   * - R27
+     - high
+     - At 1.62 V the reference's error amplifier had no headroom: pbias at 0.330 V and the
+       tail at 0.190 V at ss_cold_low_r, the tail inside triode at every corner, va less vb
+       7.39 mV (8.51 mV at ff, 0 C), and the code-32 current 7.6% higher at 1.98 V (8.2% at
+       ff, 0 C). No corner ran slow devices at 1.98 V, where the largest step over the draws
+       reached 0.687 uA.
+     - Degenerated lvt mirror units (0.90 V of source-gate voltage and drop at ss_cold, against
+       1.29 V), a tail fed by two units into a W/L 48 diode, full-unit loads, a W/L 16 pair
+       and a 25 kohm base resistor. pbias sits at 0.70 V or more at 1.62 V, every device of
+       the amplifier keeps at least 58 mV beyond saturation, and the error is at most 0.18
+       mV.
+     - dac_supply (at most 0.17% in the design notes' run) and dac_ref_error at every corner, and
+       dac_step_high_supply, in CI; the margins of every amplifier device at every corner
+       and both supply ends from the dac_margins bench, recorded in the design notes,
+       section "Revision: reference over supply" (design runs, not in CI).
+   * - R28
+     - high
+     - The slew aid conducted in operation whenever pbias ran low: 302 nA at ss_cold_low_r
+       and 379 nA at ff, 0 C, at 1.62 V, against the 8 nA that its comment gave.
+     - pbias now runs 0.36 V or more above its former level at 1.62 V, so the slew aid's
+       gate-source voltage stays below its threshold at balance. Its comment gives the new
+       figure.
+     - The slew aid's current at balance (at most 2.1 pA) at every corner and crossing and both
+       supply ends in the design notes, from the dac_margins bench; startup at every corner
+       in CI.
+   * - R29
+     - low
+     - The cascode feed xpc kept 0.080 V of source-drain against 0.144 V of saturation at
+       ss, 1.62 V, 85 C and low resistors.
+     - xpc has no source resistor, the cascode diode is W1.5 L10 and every cascode is twice as
+       wide, so vcasc sits lower while every sink keeps at least 64 mV. xpc keeps 68 mV
+       there.
+     - dac_margins at ss_hot_low_r in the design notes; the dac bench at ss_hot_low_r and at
+       ss_cold_low_r_high_vdd (slow devices, 1.98 V, 0 C, low resistors) in `make
+       crossings`.
+   * - R30
+     - medium
+     - The datasheet decoded the eye with the PRBS generator's default start state, so a 2.5
+       Gb/s record made with seed 0x35 read an opening of -910 mV and 128 errors.
+     - The eye is decoded with the seed, UI and start that the run's stimulus.txt names.
+     - pytest test_eye_is_decoded_with_the_seed_of_its_stimulus and
+       test_eye_without_its_stimulus_fails.
+   * - R31
+     - medium
+     - The datasheet accepted a `signoff sim` run that exited 1, and its calibration caption
+       took the code at the record's end without checking that done rose.
+     - Any exit status but 0 stops the datasheet with the run's log named. The caption takes
+       the code at done's rising edge and refuses a record where done never rises.
+     - pytest test_plot_run_that_exits_1_stops_the_datasheet,
+       test_failed_plot_run_is_not_reused, test_calibration_code_at_the_done_edge and
+       test_calibration_without_a_done_edge_fails.
+   * - R32
+     - low
+     - The datasheet labelled every model row as run on the extracted core, whatever the
+       report said was extracted.
+     - Each row's source names the cells that the sign-off report gives as extracted, among
+       those that its bench held.
+     - pytest test_sources_with_rx_core_as_a_schematic,
+       test_sources_follow_the_cells_of_each_bench and
+       test_netlist_against_the_report_fails.
+   * - R33
+     - medium
+     - The flow script printed a warning outside check_setup and passed, so a SPEF that
+       OpenROAD failed to read or annotate left slack that looked met.
+     - The timing script prints OpenSTA's annotation report, and the flow fails on every
+       warning outside a named list (empty today, since neither corner's log holds one) and
+       on every driver with a load but no parasitics.
+     - pytest test_spef_warning_fails, test_warning_anywhere_outside_check_setup_fails,
+       test_unannotated_driver_fails and test_partly_annotated_driver_fails; the flow bench
+       in CI.
+   * - R34
+     - low
+     - The coupling bench read a net's capacitors by its exact name, so in an extraction
+       with resistance the pieces NET__n would read 0 fF.
+     - It refuses a netlist that splits a listed net into pieces.
+     - pytest test_net_in_pieces_is_refused and
+       test_piece_inside_a_placed_subcircuit_is_refused.
+   * - R35
+     - low
+     - `make yield --reuse` named the current commit for older runs, the datasheet's UI
+       column was typed, the receiver's post script accepted done before the reset's
+       release, and the crossings page said "met on the schematic" of an extracted core and
+       was written from a changed tree.
+     - The yield names the commit recorded beside the runs, the UI is read from each run's
+       stimulus.txt, done before 300 ns fails, and the crossings page names each run's
+       netlists and is written only from a committed tree.
+     - pytest test_reuse_names_the_commit_of_the_runs,
+       test_reuse_without_a_readable_commit_fails, test_rate_table_reads_the_ui_of_each_run,
+       test_done_before_reset_release_fails, test_page_names_the_netlists_and_the_commit and
+       test_runner_refuses_a_changed_tree_before_any_run; the crossings page rewritten by
+       `make crossings`.
+   * - R36
+     - high
+     - A flat reference lifts the 1.62 V current to the 1.98 V one, so the largest step over
+       the draws would reach about 0.69 uA at both supply ends.
+     - The bias sink has 18 units in place of 17, which lowers the step by 5.5%.
+     - dac_step_mismatch, dac_step_high_supply and the span rows over mismatch in CI (0.624
+       and 0.625 uA at ss_cold_low_r at 1.62 and 1.98 V in the design notes' run).
+   * - R37
+     - medium
+     - A step row at 1.98 V held to the locked 0.75 uA would pass the unrepaired 0.687 uA
+       and gate luck on the drawn DAC's new draws.
+     - The row holds the plan's 0.675 uA, and the design notes give the mean and sigma of
+       the largest step over the draws at both supply ends.
+     - dac_step_high_supply at 0.675 uA in CI; design notes, section "Revision: reference
+       over supply".
+   * - R38
+     - high
+     - Re-sizing the pair alone could not give xin2 and the tail 50 mV each, because the
+       tail sat inside triode and both shared the room under pbias.
+     - The whole stack is budgeted: pbias rises by 0.36 V or more at 1.62 V through the lvt mirror,
+       the tail is W/L 48, the pair W/L 16, and vbase rises by about 35 mV. The tail keeps
+       58 mV at ss, 85 C, low resistors, its worst point. The tail of two units needed 100
+       fF on pbias to keep the reference loop's margin and the start-up at the crossings.
+     - The margins table in the design notes; dac_ref_phase_margin, dac_ref_gain_margin,
+       dac_bias_phase_margin, dac_bias_gain_margin and startup at every corner in CI.
+   * - R39
+     - medium
+     - At the hot corners the error missed 2 mV at 1.98 V (2.44 and 2.81 mV), a systematic
+       offset of (ld less pbias) over a gain of about 125.
+     - The loads are mirror units at one unit's current each, so ld sits 3 to 22 mV above pbias at
+       every corner, crossing and supply end.
+     - dac_ref_error, the larger of the two supply ends, at every corner in CI.

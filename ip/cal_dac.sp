@@ -46,14 +46,6 @@ xm d g s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.5
 xrs vdd s vdd sky130_fd_pr__res_high_po w=0.69 l=46
 .ends
 
-* half unit, the amplifier's load
-* Half the width and twice the resistor at half the current, so that ld sits at pbias's level
-* and the amplifier carries no systematic offset at either supply end.
-.subckt cal_dac_ph d g vdd
-xm d g s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrs1 vdd r1 vdd sky130_fd_pr__res_high_po w=0.69 l=46
-xrs2 r1 s vdd sky130_fd_pr__res_high_po w=0.69 l=46
-.ends
 
 * input driver and cascode gate switch
 .subckt cal_dac_switch in gate vcasc vdd vss
@@ -72,7 +64,7 @@ xns gate inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xpa va pbias vdd cal_dac_pu
 xpb vb pbias vdd cal_dac_pu
 
-* The bases sit on vbase, about 0.15 V, which lifts the amplifier input to 0.85 V where its NMOS pair has headroom.
+* The bases sit on vbase, about 0.19 V, which lifts the amplifier input to about 0.9 V where its NMOS pair has headroom.
 * one pnp against eight gives 54 mV of delta Vbe across R0 (12.8 kohm)
 xq1 vss vbase va sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr0 vb ve2 vss sky130_fd_pr__res_high_po w=0.35 l=12.4
@@ -102,25 +94,30 @@ xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=39
 xrb5 rb4 vbase vss sky130_fd_pr__res_high_po w=0.35 l=39
-* 19 kohm carries both R1 currents and the base currents
-xrbase vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+* 25 kohm carries both R1 currents and the base currents
+* It puts vbase at 0.16 to 0.20 V, which lifts the amplifier's tail so that it keeps 58 mV at ss, 85 C,
+* low resistors (34 mV at 19 kohm).
+xrbase vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=24
 
 * error amplifier, vb on the diode side so that a high vb raises pbias
-* tail fed by one mirror unit
-* Each load then carries half a unit in a half unit, so ld follows pbias over process, temperature
-* and supply. The resistor-fed tail of the previous design moved by 30% from 1.62 to 1.98 V, which
-* left ld up to 0.3 V from pbias and an offset of 1.3 to 2.8 mV at 1.98 V.
-xpt nt pbias vdd cal_dac_pu
-* wide tail diode and tail at W/L 24: 64 mV beyond saturation at ss, 85 C, low resistors
+* tail fed by two mirror units
+* Each load is then one mirror unit at one unit's current, so ld follows pbias over process,
+* temperature and supply. The resistor-fed tail of the previous design moved by 30% from 1.62 to
+* 1.98 V, which left ld up to 0.3 V from pbias and an offset of 1.3 to 2.8 mV at 1.98 V. Two units,
+* not one, double the current that slews pbias up after a start from 0 V, which took 101 ns with
+* one at ff, 1.62 V, 85 C, high resistors.
+xpt1 nt pbias vdd cal_dac_pu
+xpt2 nt pbias vdd cal_dac_pu
+* wide tail diode and tail at W/L 48, two units
 * At W/L 1 the tail sat 70 to 270 mV inside triode at every corner.
-xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xot nt nt vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtail tail nt vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * 16 um2 pair at W/L 16, 0.84 mV of threshold sigma a device
 * The wide pair runs near weak inversion, which lifts the tail by about 40 mV over W/L 4.
 xin1 ld vb tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xin2 drive va tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xld1 ld ld vdd cal_dac_ph
-xld2 drive ld vdd cal_dac_ph
+xld1 ld ld vdd cal_dac_pu
+xld2 drive ld vdd cal_dac_pu
 
 * start-up: st pulls pbias down while vb is below about 0.6 V, where the amplifier input is cut off
 * vb falls faster than va when the nodes start at vdd, so the start-up engages sooner.
@@ -133,8 +130,8 @@ xsj drive st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * slew aid: pulls pbias up while va sits far above its running level, as it does when pbias
 * starts low
-* Low threshold, so that it still helps at ss_cold. With pbias at least 0.63 V at balance it carries
-* under 1 pA there (dac_margins at every corner and both supply ends).
+* Low threshold, so that it still helps at ss_cold. With pbias at 0.70 V or more at balance it
+* carries at most 2.1 pA (dac_margins at every corner and crossing and both supply ends).
 xpu vdd va drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * va hold-up
@@ -142,6 +139,11 @@ xpu vdd va drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * overshoots and the mirror shuts. Without it vb stays above va on the way down, the amplifier
 * holds pbias high and the start-up fires a second time (99.9 ns at ff, 0 C, 1.98 V, high resistors).
 xcva va vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* pbias damping, about 100 fF to vdd
+* The doubled tail raised the loop's crossover: without it the loop read 54.4 deg at ff_cold and a
+* start from 0 V rang for 104 ns at ff, 1.98 V, 0 C, high resistors. 200 fF slowed ss_hot to 91 ns.
+xcpb vdd pbias sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * wire loads, met1 at about 0.1 fF/um
 * pbias along the mirror row, 60 um
@@ -159,8 +161,8 @@ xref pbias_drv pbias vdd vss cal_dac_ref
 * A follower drives nbias from the drain of an 18-unit bias sink, so the sink carries one mirror
 * unit and the 3.6 pF of sink gate no longer hangs on a diode of long devices.
 * 18 units, not 17, lower the step by 5.5%, because the flat reference holds the 1.62 V current at
-* its 1.98 V value. Over 40 draws at ss_cold_low_r the largest step stays at 0.63 uA at both supply
-* ends, and the smallest nominal step (0.40 uA at ss_cold) still reaches 25 uA by code 56.
+* its 1.98 V value. Over 40 draws at ss_cold_low_r the largest step stays at 0.632 uA at both
+* supply ends, and the smallest nominal step (0.40 uA at ss_cold) still reaches 25 uA by code 56.
 xpn nd_drv pbias vdd cal_dac_pu
 * cascode at the bit density
 xcn nd_drv vcasc xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -198,8 +200,8 @@ xkj vdd kick nd_drv vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * cascode bias
 * feed without a source resistor, about 0.7 of a unit's current
-* A degenerated unit left it 65 mV inside triode at ss, 1.62 V, 85 C, low resistors. Its drain
-* margin is 69 mV there, because pbias sets its overdrive and vcasc its drain.
+* A degenerated unit left it 65 mV inside triode at ss, 1.62 V, 85 C, low resistors. It keeps
+* 68 mV there now; pbias sets its overdrive and vcasc its drain.
 xpc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long diode sets vcasc between the feed's and the sinks' needs
 * W=1.5 leaves every sink and cascode at least 64 mV beyond saturation at the corners and crossings

@@ -42,7 +42,8 @@ receiver, its logic, the photodiode and the sampler) and differ in their stimulu
 of the run and the window of the power figure. Each deck prints its stimulus's UI, start,
 length and seed into stimulus.txt beside its record, and the post script takes the bit grid
 from that file alone. It fails when the file is missing or garbled, when the stimulus does
-not hold exactly the preamble and the scored bits, and when done rises after the data starts.
+not hold exactly the preamble and the scored bits, and when done rises before the reset's
+release at 300 ns or after the data starts. The datasheet decodes its eye from the same file.
 
 Calibration ends 1310.7 ns after reset release at every corner, because the search counts
 clock cycles. The 1.25 and 2.5 Gb/s patterns therefore start at 2 us rather than 2.5 us,
@@ -148,17 +149,20 @@ no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
 ## Calibration DAC
 
-cal_dac (ip/cal_dac.sp) sinks the DAC current from rx_in through NMOS cascodes. A reference
-loop, an error amplifier with a 16 um2 input pair and degenerated lvt loads, sets one PMOS
-mirror unit's current, and a 17-unit bias sink with a native follower turns that current into
-nbias for the 63 unit sinks (7.2 um2 of gate each), the half-step sink and the fixed sink of
-7 units. The mirror units and the amplifier's loads carry res_high_po source resistors,
-which lower their effective gm/ID, so that a threshold mismatch moves the copied current less:
-in the `signoff sim signoff/nahrix.toml dac` runs recorded in the design notes (section
-"Revision: calibration DAC over mismatch") the step's sigma over the 40 mismatch samples read
-2.2% at ss_cold_low_r and 2.6% at ff_cold, where the first cut read 5.5% and 5.4%. The sizing
-comments beside the devices name the figure each size came from, and the design notes hold
-every attempt.
+cal_dac (ip/cal_dac.sp) sinks the DAC current from rx_in through NMOS cascodes. A bandgap
+current reference sets one PMOS mirror unit's current, and an 18-unit bias sink with a native
+follower turns that current into nbias for the 63 unit sinks (7.2 um2 of gate each), the
+half-step sink and the fixed sink of 7 units. The mirror unit is pfet_01v8_lvt with a
+res_high_po source resistor, which lowers its effective gm/ID to about 4 and leaves pbias at
+0.70 V or more at 1.62 V, so the reference's error amplifier keeps every device out of triode
+at the bottom of the supply range. The amplifier's tail is fed by two mirror units and each
+of its loads is one mirror unit, so its load node follows pbias over process, temperature and
+supply, and the amplifier holds va and vb within 0.2 mV of each other at every corner and both
+supply ends. The DAC's code-32 current then moves by at most 0.2% between 1.62 and 1.98 V. The
+R1 string on the va side is 10% longer than the other, so that the reference has a single
+equilibrium in every mismatch draw. The sizing comments beside the devices name the figure
+each size came from, and the design notes (section "Revision: reference over supply") hold
+every attempt and the margins of each amplifier device at every corner and both supply ends.
 
 | port | function |
 |---|---|
@@ -175,6 +179,16 @@ double-injection method of the stability bench and prints the phase and gain mar
 reference loop and the nbias loop. The startup bench releases the receiver from both rails at
 the corner's balance code, found first by the trim search, and fails when the two runs end
 more than 1% apart in sink current or more than 5 mV apart at rx_in, LA2's output or vref.
+
+The dac bench also reads the code-32 current and va less vb from two operating points at 1.62
+and 1.98 V, with the corner's process and temperature whatever its own supply, and prints
+supply_pct (the current's change) and ref_error_mv (the larger error of the two, with its sign).
+The rows dac_supply and dac_ref_error hold them at every corner, and dac_step_high_supply holds
+the largest step over the 40 mismatch samples at ss_cold_low_r with the supply at 1.98 V to
+0.675 uA. The design bench dac_margins (signoff/crossings.toml, outside CI) prints each amplifier
+device's drain-source voltage beyond saturation and the slew aid's current, on the schematic
+only, with `signoff sim signoff/crossings.toml dac_margins --corner C --at vdd=1.62,1.98
+--schematic`.
 
 The dac bench prints the balance codes for 15 uA less and plus four times each bound: S =
 2.5 uA for the whole threshold spread (dac_range_low and dac_range_high, nominal) and S_fe =
@@ -232,7 +246,12 @@ reset in mid-search and drives a comparator that toggles every cycle. The reset 
 from unknown registers and counts the outputs still unknown after reset. The flow bench
 (`flow`, tools/flow.py) runs the stock OpenROAD flow in `$FLOW_HOME` on sky130hd at 20 MHz
 with the slow and fast Liberty corners, never calls the flow's `make lvs` (it fails as
-installed), and times the routed design at both corners with a 5% derate.
+installed), and times the routed design at both corners with a 5% derate. The timing script
+prints OpenSTA's parasitic annotation report, and the bench fails on every driver with a load
+that carries no parasitics and on every warning outside check_setup, so a SPEF net or pin that
+OpenROAD cannot find stops the run rather than leaving slack from unloaded wires. The list of
+warnings let through (tools/flow.py, with a reason for each) is empty, because neither corner's
+log holds one.
 
 ## Daily use
 
@@ -241,9 +260,9 @@ installed), and times the routed design at both corners with a 5% derate.
 | `make tables` | sweeps nfet_01v8, pfet_01v8 and the lvt pair of the receiver fingers at the five corners and writes gm/ID, intrinsic gain, transit frequency and inverter tables into build/tables/ |
 | `make typ` | runs the whole receiver at typical: reset, calibration with the light at its mean, then PRBS7 at 622 Mb/s |
 | `make layout` | draws rx_core with layout/rx_core.py into build/gds/, redraws the layout plot and runs `signoff run signoff/rx_core.toml` (Magic and KLayout DRC, netgen LVS, extraction and the core bench) |
-| `make crossings` | runs the short benches at the four corner crossings, outside CI, and rewrites the crossings document |
-| `make yield N=2000` | runs the model bench on the 40 mismatch samples of each slow corner, draws N parameter sets a corner from those runs with a fixed seed, runs the model's calibration and error rate on each, and writes doc/yield.md (about 6 minutes on 8 cores) |
-| `make datasheet` | builds doc/datasheet.md and its plots in doc/datasheet/ from the last `make signoff` or `make test` runs, the summary of `make yield` and the layout; it runs the plot benches itself (about 3 minutes) |
+| `make crossings` | runs the short benches at the five corner crossings, outside CI, and rewrites the crossings document; it refuses a tree with uncommitted changes, and the page names the commit and the netlists that each run simulated |
+| `make yield N=2000` | runs the model bench on the 40 mismatch samples of each slow corner, draws N parameter sets a corner from those runs with a fixed seed, runs the model's calibration and error rate on each, and writes doc/yield.md (about 6 minutes on 8 cores); `--reuse` (tools/yield.py) reads the runs already made and names the commit recorded beside them |
+| `make datasheet` | builds doc/datasheet.md and its plots in doc/datasheet/ from the last `make signoff` or `make test` runs, the summary of `make yield` and the layout; it runs the plot benches itself (about 3 minutes) and stops on any plot run that does not exit 0 |
 | `make logic` | the self-checking logic bench and the Icarus reset test |
 | `make flow` | the stock OpenROAD flow on sky130hd for cal_sar, timed at its slow and fast corners with a 5% derate |
 | `make vectors` | rewrites the logic bench's vectors in tests/cases/ from the model |
@@ -284,7 +303,7 @@ OPEN has every failure on the pending list and is not a sign-off.
 | benches/ | the ngspice decks of the signoff configuration and the receiver's post script |
 | nahrix/ | PRBS7 generator, record reader, code, eye and jitter extractors, and the calibration model |
 | layout/ | the gdstk script that draws rx_core and the script that plots it |
-| tools/ | the device table sweep, the coupling, model, logic and flow benches, the crossings runner, the yield and the datasheet |
+| tools/ | the device table sweep, the coupling, model, logic and flow benches, the crossings runner, the yield, and the datasheet (datasheet.py, with its results reader, plot runs, figures and page writer beside it) |
 | flow/ | the stock flow's configuration and constraints for cal_sar |
 | tests/ | pytest cases, their inputs in tests/cases/, the logic testbenches in tests/logic/ and the planted faults in tests/faults/ |
 | signoff/ | nahrix.toml, rx_core.toml, crossings.toml, the locked limits and the pending list |

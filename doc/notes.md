@@ -4,6 +4,166 @@ Each entry is a failure met while the design was built, with its cause and the f
 figures are schematic figures from `signoff sim` runs of the bench named, unless an entry
 says that it read the extraction. The newest entries come first.
 
+## Revision: reference over supply
+
+**Headroom of the error amplifier at 1.62 V.** The closed DAC's reference held only at the
+supply of the corner that ran it. At balance at ss_cold_low_r and 1.62 V, pbias sat at 0.330 V
+and the amplifier's tail at 0.190 V, so the tail was 70 mV inside triode and xin2 kept 37 mV
+beyond saturation. The slew aid then carried 302 nA into the amplifier's output (379 nA at ff,
+0 C), and va less vb read 7.39 mV (8.51 mV). The code-32 current rose by 7.6% from 1.62 to
+1.98 V at ss_cold_low_r and 8.2% at ff, 0 C. At 1.98 V the error was (ld less pbias) over a
+gain of about 125, 1.3 to 2.8 mV, because the resistor-fed tail moved its current by 30% with
+the supply while pbias followed the reference. Cause: a pfet_01v8 mirror unit needed 1.29 V of
+source-gate voltage and source drop at ss_cold, and the loads had no fixed relation to the
+mirror. Fix, in four parts:
+
+- The mirror unit is pfet_01v8_lvt at W/L 20 with a 25 kohm source resistor (0.17 V). Its
+  source-gate voltage plus drop is 0.90 V at ss_cold, so pbias sits at 0.70 V or more at
+  1.62 V. The lvt device's threshold mismatch is 1.86 times that of pfet_01v8
+  (10.9 against 5.9 mV um), and the resistor brings its gm/ID from about 14 to 4.
+- The tail is fed by two mirror units into a W/L 48 diode, and each load is one mirror unit.
+  ld then sits 3 to 22 mV above pbias at every corner, crossing and supply end, and va less vb
+  is at most 0.18 mV.
+- The pair is W/L 16 at the same 16 um2, which lifts the tail by about 40 mV, and the base
+  resistor grows from 19 to 25 kohm, which lifts vbase and the tail by about 25 mV more.
+- About 100 fF from pbias to vdd damps the loop that the doubled tail speeds up.
+- The cascode feed xpc has no source resistor, and the cascode diode is W1.5 L10 with every
+  cascode twice as wide. See "Cascode feed and sinks" below.
+
+The attempts, each run with `signoff sim` on the schematic (the probe decks were scratch
+copies of the dac bench that printed device parameters after `op`):
+
+| attempt | amplifier error, supply change | what failed |
+|---|---|---|
+| landed design | 8.51 mV, 8.2% | tail inside triode at every corner, slew aid 379 nA |
+| lvt unit with a 34 kohm resistor (0.29 V), tail fed by one unit, half-unit loads, W/L 16 pair and tail | 0.26 mV, 0.2% | tail 37 mV at ss_hot; xpc 82 mV inside triode at ss_cold_low_r, 1.62 V; a second equilibrium at low current (below) |
+| the same with a 25 kohm unit resistor, W/L 24 tail, cascode diode W1.5 and doubled cascodes | 0.17 mV, 0.18% | start-up 101.2 ns at ff, 1.62 V, 85 C, high resistors and 100.5 ns at ff, 1.98 V, 0 C, high resistors (`make crossings`) |
+| tail of two units, full-unit loads, W/L 48 tail | | reference loop 54.4 deg at ff_cold; ringing start from 0 V, 104.4 ns at ff, 1.98 V, 0 C, high resistors; tail 34 mV at ss, 85 C, low resistors |
+| with 100 fF from pbias to vdd and a 25 kohm base resistor (the design) | 0.18 mV, 0.17% | start-up at most 99.1 ns at the crossings; nbias loop 58.3 deg and 7.6 dB at ff_cold |
+
+**A second equilibrium at low current.** With the tail fed from pbias, `signoff sim
+signoff/nahrix.toml dac --samples 40` took 7.5 minutes where 45 s was expected, and 8 of the
+40 draws at ss_cold_low_r and 1.98 V read steps of up to 21.7 uA. Those operating points had
+settled with va at 0.74 V and a code-32 current of 8.4 uA. The loop was opened at its ports
+(pbias forced, the amplifier's output free) and swept with `dc` over all 40 draws: 22 of 80
+runs at ss_cold_low_r held three crossings, the working point near pbias 0.63 V and a pair
+near 0.86 to 0.88 V. There both pnps are nearly off, va less vb is the branch current times
+the mismatch of the R1 strings and mirror units (about plus or minus 10 mV), and the
+start-up's node st had not yet risen, so half the draws gave the amplifier the wrong sign
+over a window of 20 mV of pbias. In transient each of four such draws left it within 0.6 us,
+with or without a 20 nA kick on pbias, so it is not a latch, but the receiver and calibration benches start
+from a plain operating point. The old amplifier's fixed tail had held a large offset of the
+right sign in that region. Attempts:
+
+| attempt | draws with more than one equilibrium, ss_cold_low_r / ff_cold, 80 runs each | what failed |
+|---|---|---|
+| equal R1 strings | 22 / | |
+| a W0.42 L8 PMOS trickle into the tail diode | 33 / | worse, and some operating points at 1.98 V did not converge |
+| start-up sensor W0.42 L2 in place of W1 L0.5 | 0 / 5 | st at 0.85 V at the working point at ss_hot, where xsj conducts into pbias |
+| start-up sensor W0.42 L4 | 0 / 0 | st at 0.85 to 0.91 V at the working point at every hot corner |
+| R1 on the va side 3% longer | 2 / 3 | |
+| R1 on the va side 10% longer (the design) | 0 / 0 | |
+
+The design's 10% (19.5 um of the same resistor) gives va less vb about +15 mV at low current
+whatever the draw, so the amplifier keeps pulling pbias down until st takes over. It also
+raises the pnps' current ratio slightly, which the step rows absorb. On the final design the sweep
+found one equilibrium in every run at tt, ss_cold, ss_cold_low_r, ss_hot, ff_cold and four
+crossings, 40 draws at both supply ends each (720 runs).
+
+**Bench nodesets at the old reference.** The dac, dac_loops and model benches started Newton
+with pbias and ld at the old levels (vdd less 1.1 and 1.26 V), so their operating points fell
+back to gmin stepping and some draws found the low state above. They now start at vdd less
+0.92 V for both, with the tail at 0.22 V and vcasc at 1.25 V.
+
+**Cascode feed and sinks.** Without its source resistor, xpc's overdrive is set by pbias and
+its saturation voltage stays near 0.25 to 0.30 V whatever its size (W10 L4, W2 L8, W40 L16 and
+W5 L1 were read at pbias), so vcasc must sit below about 1.27 V at 1.62 V. The unit sinks need
+vcasc above their cascode's Vgs plus their own saturation voltage, and the bias sink's cascode
+xcn needs it below nd less its own. With the first cascode widths and a W2.1 cascode diode,
+xpc kept 25 mV at ss, 85 C, low resistors and the unit sinks 29 mV at ff, 85 C, low
+resistors. Doubling every cascode's width lowers their Vgs by about 40 mV, which opens the
+window: with the W1.5 diode the smallest margin of a sink or cascode is 64 mV (ff, 85 C, low
+resistors) and xpc keeps 69 mV at ss, 85 C, low resistors. The output node carries about 5 fF
+more. xcn, 83 and 115 mV inside triode at ff, 85 C, low resistors in the landed design, keeps
+at least 71 mV at every corner and crossing now.
+
+**Start-up at the crossings.** With the tail fed by one unit, `make crossings` read start-up at
+101.2 ns at ff, 1.62 V, 85 C, high resistors and 100.5 ns at ff, 1.98 V, 0 C, high resistors,
+against 62 to 78 ns for the landed design. From 0 V pbias must now climb to 1.0 to 1.4 V, and on
+the last part of the climb the amplifier sources only its tail current into pbias, so the
+reference overshoots to about four times its current and creeps back after an undershoot.
+`signoff sim signoff/crossings.toml startup` at the five corners and five crossings:
+
+| change | start-up, worst | where |
+|---|---|---|
+| one-unit tail | 101.2 ns | ff, 1.62 V, 85 C, high resistors |
+| cascode feed W2.5 L1, for less gate on pbias | 134.4 ns | ff, 1.98 V, 0 C, high resistors |
+| two-unit tail and full-unit loads | 104.4 ns, ringing | ff, 1.98 V, 0 C, high resistors |
+| the same with 100 or 200 fF from pbias to vdd, 19 kohm base resistor, three conditions | 96.1 or 92.8 ns, ss_hot 74.6 or 90.5 ns | ff, 1.98 V, 0 C, high resistors, or ff, 1.62 V, 85 C, high resistors |
+| 100 or 145 fF, 19 kohm base resistor, all ten | 96.1 or 98.7 ns | ff, 1.98 V, 0 C, high resistors; tail 34 mV at ss, 85 C, low resistors |
+| 25 kohm base resistor with 75 or 130 fF | 101.1 or 101.4 ns | ff, 1.62 V, 85 C, high resistors, or ff, 1.98 V, 0 C, high resistors |
+| 25 kohm base resistor with 100 fF (the design) | 99.1 ns (92.1 ns at the five corners) | ff, 1.98 V, 0 C, high resistors |
+
+The crossings keep under 1% to the 100 ns row, the thinnest figure of this revision.
+
+**Margins at balance.** Drain-source beyond the saturation voltage of every device of the
+amplifier and its mirrors at code 32, in mV, read with `signoff sim signoff/crossings.toml
+dac_margins --corner C --at vdd=1.62,1.98 --schematic` at each corner and crossing (the
+crossing ss_cold_low_r_high_vdd is ss_cold_low_r at 1.98 V):
+
+| corner, supply | va less vb, mV | pbias, V | slew aid, pA | xin1 | xin2 | tail | tail diode | load, ld | load, drive | tail feed | xpa | xpb | xpn | xpc | xmc | xcn |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.62 V | 0.10 | 0.841 | 0.02 | 538 | 526 | 173 | 528 | 478 | 491 | 727 | 417 | 417 | 567 | 211 | 640 | 284 |
+| tt, 1.98 V | 0.05 | 1.206 | 2.8e-08 | 897 | 890 | 175 | 528 | 478 | 485 | 1090 | 780 | 780 | 952 | 581 | 639 | 268 |
+| ss_cold, 1.62 V | 0.13 | 0.717 | 0.94 | 401 | 386 | 203 | 564 | 618 | 633 | 716 | 377 | 377 | 482 | 180 | 689 | 379 |
+| ss_cold, 1.98 V | 0.07 | 1.083 | 3.8e-07 | 760 | 751 | 205 | 564 | 618 | 627 | 1079 | 740 | 740 | 865 | 551 | 687 | 365 |
+| ss_cold_low_r, 1.62 V | 0.14 | 0.697 | 2.1 | 387 | 371 | 186 | 572 | 626 | 642 | 690 | 365 | 366 | 400 | 122 | 697 | 417 |
+| ss_cold_low_r, 1.98 V | 0.08 | 1.062 | 8.5e-07 | 746 | 736 | 188 | 572 | 626 | 636 | 1053 | 729 | 729 | 787 | 491 | 696 | 397 |
+| ss_hot, 1.62 V | 0.15 | 0.849 | 0.0086 | 628 | 610 | 78 | 492 | 453 | 471 | 738 | 530 | 530 | 569 | 138 | 613 | 190 |
+| ss_hot, 1.98 V | 0.10 | 1.215 | 9.8e-08 | 987 | 974 | 80 | 492 | 453 | 465 | 1101 | 893 | 893 | 957 | 506 | 612 | 168 |
+| ff_cold, 1.62 V | 0.08 | 0.878 | 0.01 | 532 | 523 | 220 | 540 | 445 | 454 | 721 | 360 | 360 | 587 | 261 | 642 | 315 |
+| ff_cold, 1.98 V | 0.04 | 1.243 | 3.9e-09 | 892 | 887 | 221 | 540 | 445 | 449 | 1085 | 723 | 723 | 972 | 632 | 641 | 300 |
+| ff_hot_low_r, 1.62 V | 0.11 | 1.006 | 0.00028 | 758 | 746 | 90 | 469 | 281 | 293 | 740 | 513 | 513 | 671 | 209 | 568 | 120 |
+| ff_hot_low_r, 1.98 V | 0.06 | 1.371 | 3.1e-09 | 1117 | 1110 | 92 | 469 | 281 | 288 | 1103 | 876 | 876 | 1059 | 579 | 567 | 101 |
+| ff_hot_high_r, 1.62 V | 0.09 | 1.032 | 0.00013 | 774 | 764 | 110 | 459 | 272 | 282 | 772 | 528 | 528 | 759 | 277 | 558 | 86 |
+| ff_hot_high_r, 1.98 V | 0.04 | 1.397 | 1.4e-09 | 1133 | 1128 | 112 | 459 | 272 | 277 | 1135 | 891 | 891 | 1143 | 647 | 557 | 71 |
+| ff_cold_high_r, 1.62 V | 0.07 | 0.899 | 0.0043 | 546 | 538 | 236 | 531 | 437 | 446 | 748 | 373 | 373 | 662 | 316 | 634 | 282 |
+| ff_cold_high_r, 1.98 V | 0.03 | 1.264 | 1.7e-09 | 906 | 902 | 238 | 531 | 437 | 440 | 1111 | 736 | 736 | 1044 | 687 | 632 | 269 |
+| ss_hot_low_r, 1.62 V | 0.18 | 0.825 | 0.018 | 614 | 592 | 58 | 501 | 461 | 483 | 707 | 516 | 516 | 467 | 68 | 623 | 236 |
+| ss_hot_low_r, 1.98 V | 0.13 | 1.190 | 2.1e-07 | 972 | 956 | 60 | 501 | 461 | 478 | 1070 | 879 | 879 | 860 | 432 | 623 | 207 |
+
+**Step over mismatch at both supply ends.** `signoff sim signoff/nahrix.toml dac --corner
+ss_cold_low_r --at vdd=1.62,1.98 --schematic --samples 40`:
+
+| supply | largest step over the 40 draws, uA | mean of each draw's largest step | its sigma | mean step's sigma over the draws |
+|---|---|---|---|---|
+| 1.62 V | 0.630 | 0.572 | 0.023 | 2.0% |
+| 1.98 V | 0.632 | 0.573 | 0.023 | 2.0% |
+
+The landed design read 0.640 and 0.687 uA with a 17-unit bias sink. With 18 units the nominal
+step is 0.539 uA at ss_cold_low_r and 0.405 uA at ss_cold, and the span reaches 25 uA at code
+55.9 at ss_cold (50.9 over mismatch). The mean step's sigma was 2.2% with the pfet_01v8 mirror
+and half-unit loads gave 2.4%; the full-unit loads bring it to 2.0%.
+
+**Loops and start-up.** With `signoff sim signoff/nahrix.toml dac_loops startup` at the five
+corners, the reference loop reads at least 59.3 deg and 13.0 dB at ff_cold (55.7 deg and
+12.8 dB before), and start-up at most 92.1 ns at ss_cold (90.4 ns at ss_hot before), with both
+rails ending alike. The
+nbias loop read 58.3 deg and 7.6 dB at ff_cold, where the
+pfet_01v8 unit gave 63.6 deg and 9.2 dB. The degenerated lvt unit on nd has the higher output
+resistance, which raises the loop's gain at nd. `signoff sim signoff/nahrix.toml dac_loops
+startup` on scratch copies:
+
+| change | nbias loop at ff_cold | start-up at ss_hot |
+|---|---|---|
+| the design (650 fF on nd, xcn W4) | 58.3 deg, 7.6 dB | 93.1 ns (one-unit tail) |
+| xcn W2, as before | 53.1 deg, 6.4 dB | |
+| 880 fF on nd | 66.0 deg, 9.8 dB | 119 ns |
+| 1.15 pF on nd | 71.7 deg, 12.1 dB | 162 ns |
+
+The rows (45 deg, 6 dB) hold with 1.6 dB to spare. The plan's 10 dB budget, already missed
+at 9.2 dB, is now missed by 2.4 dB, and the start-up row is the limit that it trades against.
+
 ## Revision: calibration DAC over mismatch
 
 **Step spread over mismatch.** The landed DAC read a mean step of 0.593 uA and a largest step
