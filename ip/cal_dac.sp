@@ -37,15 +37,14 @@ x2 d g vss cal_dac_u16
 * PMOS mirror unit, one reference branch current
 .subckt cal_dac_pu d g vdd
 * lvt at W/L 20: Vsg of 0.73 V at ss_cold, where pfet_01v8 needed 1.17 V
-* The drop under pbias sets the headroom of the amplifier's stack, so pbias now sits at least
-* 0.63 V above ground at 1.62 V (0.33 V with pfet_01v8).
+* The drop under pbias sets the headroom of the amplifier's stack, so pbias now sits at 0.70 V
+* or more at 1.62 V (0.33 V with pfet_01v8).
 xm d g s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * source resistor of about 25 kohm, 0.17 V at ss_cold
-* It lowers the unit's gm/ID from about 14 to 4, which pays for the lvt pair's larger threshold
+* It lowers the unit's gm/ID from about 14 to 4, which pays for the lvt device's larger threshold
 * mismatch (10.9 against 5.9 mV um). A larger drop leaves the cascode feed no room at 1.62 V.
 xrs vdd s vdd sky130_fd_pr__res_high_po w=0.69 l=46
 .ends
-
 
 * input driver and cascode gate switch
 .subckt cal_dac_switch in gate vcasc vdd vss
