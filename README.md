@@ -53,12 +53,13 @@ and their runs end 8 UI after the last bit, which cuts their run time to 70 to 7
 
 ## Results
 
-The table comes from `bash .ci/run` in a clean clone of commit 0948535 on 2026-12-25, with an
+The table comes from `bash .ci/run` in a clean clone of commit 27843d5 on 2026-12-25, with an
 empty HOME. Both `signoff run signoff/rx_core.toml` and `signoff run signoff/nahrix.toml`
-ended in SIGNOFF PASS, all 47 spec items of nahrix and both of rx_core passed, all five planted
-faults were caught, and signoff/pending was empty. Each cell is the worst figure at that corner;
-where a row runs the 40 mismatch samples, the cell is the worst of the 40, and a sigma or a
-share is taken over the 40. rx_core is simulated from its extraction (capacitance only) in
+ended in SIGNOFF PASS, all 50 spec items of nahrix and both of rx_core passed, and all five
+planted faults were caught. signoff/pending held only the drawn cal_dac and cal_comp and their
+two locked rows, which nothing builds yet (see "Open items" below). Each cell is the worst
+figure at that corner; where a row runs the 40 mismatch samples, the cell is the worst of the
+40, and a sigma or a share is taken over the 40. rx_core is simulated from its extraction (capacitance only) in
 every bench, and the DAC, comparator and clock buffer from their schematics with estimated
 wire loads, as are the nets between blocks in rx_top. The column "source" says which, and
 marks the figures of the model and of the logic.
@@ -66,72 +67,88 @@ marks the figures of the model and of the logic.
 | row | limit | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
 | receive_typ, ber: bit errors of 254 scored bits, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter: dj_ui, UI pp | at most 0.2 | 0.0052 | 0.0064 | 0.0203 | 0.0056 | 0.0080 | core extracted |
+| jitter: dj_ui, UI pp | at most 0.2 | 0.006 | 0.0037 | 0.0164 | 0.0048 | 0.0077 | core extracted |
 | cal_time: reset release to done, ns | at most 2000 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | 1310.7 | core extracted |
-| power: mW while receiving | at most 20 | 5.91 | | | | | core extracted |
+| power: mW while receiving | at most 20 | 5.93 | | | | | core extracted |
 | ber_10u (stretch): bit errors at 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | ber_1g25 (project): bit errors at 1.25 Gb/s, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_1g25 (project): dj_ui at 1.25 Gb/s, UI pp | at most 0.2 | 0.0079 | 0.0120 | 0.0372 | 0.0084 | 0.0129 | core extracted |
+| jitter_1g25 (project): dj_ui at 1.25 Gb/s, UI pp | at most 0.2 | 0.0103 | 0.0057 | 0.0299 | 0.0084 | 0.0124 | core extracted |
 | ber_1g25_10u (project): bit errors at 1.25 Gb/s, 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_1g25_10u (project): dj_ui at 1.25 Gb/s, 10 uA pp | at most 0.2 | 0.0087 | 0.0369 | 0.0542 | 0.0294 | 0.0266 | core extracted |
+| jitter_1g25_10u (project): dj_ui at 1.25 Gb/s, 10 uA pp | at most 0.2 | 0.0317 | 0.022 | 0.0349 | 0.0258 | 0.0269 | core extracted |
 | ber_2g5 (project): bit errors at 2.5 Gb/s, 20 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_2g5 (project): dj_ui at 2.5 Gb/s, UI pp | at most 0.2 | 0.0250 | 0.0712 | 0.0985 | 0.0588 | 0.0331 | core extracted |
+| jitter_2g5 (project): dj_ui at 2.5 Gb/s, UI pp | at most 0.2 | 0.02 | 0.0597 | 0.0822 | 0.0559 | 0.0346 | core extracted |
 | ber_2g5_10u (project): bit errors at 2.5 Gb/s, 10 uA pp | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| jitter_2g5_10u (project): dj_ui at 2.5 Gb/s, 10 uA pp | at most 0.2 | 0.0266 | 0.1022 | 0.1101 | 0.0918 | 0.0586 | core extracted |
-| transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.40 | 68.52 | core extracted |
-| bandwidth: -3 dB, MHz | at least 450 | 1027 | 700.1 | 729.5 | 731.3 | 1182 | core extracted |
-| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 1009 | 694.5 | 710.3 | 731.7 | 1176 | extracted, commit e0ba9f0 (below) |
-| noise: input-referred to 450 MHz, nA rms | at most 200 | 76.9 | | | 79.0 | | core extracted |
-| noise_875m (project): input-referred to 875 MHz, nA rms | at most 200 | 101.1 | | | 104.1 | | core extracted |
-| noise_1g75 (project): input-referred to 1.75 GHz, nA rms | at most 200 | 137.8 | | | 132.7 | | core extracted |
-| tia_stability: phase margin, deg | at least 45 | 79.9 | 71.6 | 69.5 | 74.0 | 85.1 | core extracted |
-| la_stability: phase margin, deg | at least 45 | 70.5 | 72.6 | 75.3 | 71.8 | 72.7 | core extracted |
-| startup: settling from either rail, ns | at most 100 | 75.3 | 72.3 | 60.2 | 90.4 | 53.1 | core extracted |
+| jitter_2g5_10u (project): dj_ui at 2.5 Gb/s, 10 uA pp | at most 0.2 | 0.0693 | 0.0679 | 0.0692 | 0.0823 | 0.0583 | core extracted |
+| transimpedance: dBohm at 1 MHz | at least 64 | 70.05 | 71.07 | 68.48 | 71.4 | 68.52 | core extracted |
+| bandwidth: -3 dB, MHz | at least 450 | 1014 | 696.3 | 707.4 | 727.4 | 1166 | core extracted |
+| core_bandwidth: rx_core alone, -3 dB, MHz | at least 450 | 999.6 | 689.8 | 706.5 | 725.7 | 1162 | extracted |
+| noise: input-referred to 450 MHz, nA rms | at most 200 | 77.57 | | | 78.68 | | core extracted |
+| noise_875m (project): input-referred to 875 MHz, nA rms | at most 200 | 105.7 | | | 106.7 | | core extracted |
+| noise_1g75 (project): input-referred to 1.75 GHz, nA rms | at most 200 | 143 | | | 136 | | core extracted |
+| tia_stability: phase margin, deg | at least 45 | 80.13 | 71.72 | 69.83 | 74.28 | 85.39 | core extracted |
+| la_stability: phase margin, deg | at least 45 | 70.67 | 72.48 | 75.24 | 71.83 | 72.73 | core extracted |
+| startup: settling from either rail, ns | at most 100 | 85.14 | 92.09 | 80.53 | 76.69 | 74.96 | core extracted |
 | startup_end_current (project): sink current of the two runs apart, % | at most 1 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | startup_end_voltage (project): rx_in, LA2 against vref and vref of the two runs apart, mV | at most 5 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| dac_step: largest step, uA | at most 0.75 | 0.445 | 0.387 | 0.505 | 0.403 | 0.500 | DAC schematic |
-| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | 0.640 | | 0.648 | DAC schematic |
-| dac_ref_phase_margin (project): reference loop, deg | at least 45 | 60.3 | 81.2 | 90.3 | 73.0 | 55.7 | DAC schematic |
-| dac_ref_gain_margin (project): reference loop, dB | at least 6 | 13.9 | 20.7 | 23.0 | 16.0 | 12.8 | DAC schematic |
-| dac_bias_phase_margin (project): nbias loop, deg | at least 45 | 67.0 | 69.3 | 64.8 | 70.3 | 63.6 | DAC schematic |
-| dac_bias_gain_margin (project): nbias loop, dB | at least 6 | 10.5 | 11.3 | 9.54 | 12.0 | 9.18 | DAC schematic |
+| dac_step: largest step, uA | at most 0.75 | 0.45 | 0.405 | 0.539 | 0.406 | 0.512 | DAC schematic |
+| dac_step_mismatch: largest step, 40 samples, uA | at most 0.75 | | | 0.63 | | 0.608 | DAC schematic |
+| dac_step_high_supply (project): largest step, 40 samples at 1.98 V, uA | at most 0.675 | | | 0.632 | | | DAC schematic, core extracted |
+| dac_supply (project): code-32 current from 1.62 to 1.98 V, % | at most 2 | 0.0993 | 0.105 | 0.158 | 0.166 | 0.0506 | DAC schematic, core extracted |
+| dac_ref_error (project): va less vb at code 32, larger of the two supply ends, mV | -2 to 2 | 0.104 | 0.13 | 0.141 | 0.154 | 0.0834 | DAC schematic, core extracted |
+| dac_ref_phase_margin (project): reference loop, deg | at least 45 | 61.06 | 61.42 | 60.46 | 63.9 | 59.27 | DAC schematic |
+| dac_ref_gain_margin (project): reference loop, dB | at least 6 | 13.77 | 14.41 | 13.43 | 14.36 | 13.05 | DAC schematic |
+| dac_bias_phase_margin (project): nbias loop, deg | at least 45 | 64.23 | 68.13 | 62.53 | 68.62 | 58.35 | DAC schematic |
+| dac_bias_gain_margin (project): nbias loop, dB | at least 6 | 9.4 | 10.74 | 8.68 | 11.13 | 7.58 | DAC schematic |
 | threshold_error: share within 1.5 uA, 40 samples | at least 0.975 | | 1 | 1 | 1 | | core extracted |
-| model_agreement: code of the model against the transistors, 40 samples, LSB | at most 1 | | 0 | 0 | 0 | | model against core extracted |
+| model_agreement: code of the model against the transistors, 40 samples, LSB | at most 1 | | 0 | 0 | 1 | | model against core extracted |
 | logic_bench: failed runs and checks of the logic bench | 0 | 0 | | | | | logic (Icarus) |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | | | logic (Icarus) |
-| logic_setup_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 9.30 | | | | | routed logic (OpenROAD) |
+| logic_setup_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 9.3 | | | | | routed logic (OpenROAD) |
 | logic_hold_slack: worst of the slow and fast corners, 5% derate, ns | at least 0 | 0.254 | | | | | routed logic (OpenROAD) |
 | logic_route: violations after detailed routing | 0 | 0 | | | | | routed logic (OpenROAD) |
-| residual_centring (project): model's largest residual over 5 to 25 uA, LSB | at most 0.75 | 0.520 | 0.518 | 0.517 | 0.526 | 0.520 | model, blocks with core extracted |
+| residual_centring (project): model's largest residual over 5 to 25 uA, LSB | at most 0.75 | 0.539 | 0.52 | 0.516 | 0.527 | 0.525 | model, blocks with core extracted |
 | coupling_input (project): C from rx_out to rx_in and tia_fb, fF | at most 0.2 | 0 | 0 | 0 | 0 | 0 | extracted |
 | coupling_tia_out (project): C from rx_out to tia_out, fF | at most 0.3 | 0 | 0 | 0 | 0 | 0 | extracted |
-| chain_margin (project): loop margin of la_mid, LA2 and rx_out coupled to the inputs, dB | at least 10 | 30.24 | 31.17 | 33.68 | 31.29 | 30.74 | extracted |
-| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.34 | 1.87 | 1.34 | | core extracted |
+| chain_margin (project): loop margin of la_mid, LA2 and rx_out coupled to the inputs, dB | at least 10 | 30.34 | 31.29 | 33.81 | 31.41 | 30.84 | extracted |
+| offset_sigma (project): sigma of pre_cal_error, 40 samples, uA | at most 2.5 | | 1.34 | 1.88 | 1.27 | | core extracted |
 | fe_offset_sigma (project): sigma of the front end's own offset, 40 samples, uA | at most 1.8 | | 1.22 | 1.71 | 1.15 | | model bench, core extracted |
-| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.069 | 0.068 | 0.064 | | core extracted |
-| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 4.31 | 6.10 | 3.00 | 5.52 | 3.01 | DAC schematic, core extracted |
-| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 49.5 | 58.5 | 43.0 | 55.6 | 43.0 | DAC schematic, core extracted |
-| dac_range_low_mismatch (project): balance code for 15 uA less 4 S_fe, S_fe = 1.8 uA, 40 samples | at least 1 | | 12.7 | 8.05 | 11.3 | 7.89 | DAC schematic, core extracted |
-| dac_range_high_mismatch (project): balance code for 15 uA plus 4 S_fe, 40 samples | at most 62 | | 54.2 | 39.7 | 52.2 | 40.0 | DAC schematic, core extracted |
-| threshold_error_ua (stretch): range over the 40 samples, uA | | | -0.14 to 0.26 | -0.29 to 0.34 | -0.14 to 0.27 | | core extracted |
-
-The core bench's copy of the DAC's output on rx_in still held the first cut's fixed sink of
-4 units when CI ran. With the present 7 units and their cascode (commit e0ba9f0), `signoff run
-signoff/rx_core.toml` ended in SIGNOFF PASS and moved core_bandwidth by at most 0.5 MHz from
-the CI run's 1010, 694.6, 710.4, 731.9 and 1176 MHz; the row above holds the new figures. The
-coupling bench loads the same copy, and `signoff sim signoff/nahrix.toml coupling` on that
-commit read the CI run's chain margins to within 0.01 dB at every corner.
+| threshold_error_mean (project): mean of thr_err_ua, 40 samples, uA | -0.15 to 0.15 | | 0.0718 | 0.0195 | 0.0423 | | core extracted |
+| dac_range_low (project): balance code for 15 uA less 4S, S = 2.5 uA | at least 1 | 4.35 | 5.59 | 2.47 | 5.55 | 3.02 | DAC schematic, core extracted |
+| dac_range_high (project): balance code for 15 uA plus 4S | at most 62 | 49.72 | 55.88 | 40.34 | 55.72 | 43.07 | DAC schematic, core extracted |
+| dac_range_low_mismatch (project): balance code for 15 uA less 4 S_fe, S_fe = 1.8 uA, 40 samples | at least 1 | | 11.87 | 7.22 | 11.85 | 8.05 | DAC schematic, core extracted |
+| dac_range_high_mismatch (project): balance code for 15 uA plus 4 S_fe, 40 samples | at most 62 | | 50.91 | 36.61 | 50.8 | 39.06 | DAC schematic, core extracted |
+| threshold_error_ua (stretch): range over the 40 samples, uA | | | -0.141 to 0.257 | -0.333 to 0.28 | -0.25 to 0.265 | | core extracted |
 
 The logic rows run once, with no analog corner, and stand in the tt column. The model bench
 ran 125 times (40 samples at ss_cold, ss_cold_low_r and ss_hot, and the nominal run at each
-corner), and its code matched the transistors' on all 120 samples. The five planted faults
-were caught in the same run: dac_msb_cascode fails dac_step, rx_out_beside_rx_in fails
-coupling_input, half_step_full_unit fails residual_centring, sar_keeps_low fails logic_bench
-and startup_pulldown_missing fails startup. The coupling bench's chain margin is almost all
-the 0.69 fF between la_mid and rx_in. The short benches at the four corner crossings,
-dac_loops among them, are recorded in the crossings document, from a run of `make crossings`
-on commit c82769d, whose circuits are those of this run. The datasheet and the yield document
+corner), and its code matched the transistors' on 119 of the 120 samples; on sample 29 at
+ss_hot it was one code apart, at the row's limit. The five planted faults were caught in the
+same run: dac_msb_cascode fails dac_step, rx_out_beside_rx_in fails coupling_input,
+half_step_full_unit fails residual_centring, sar_keeps_low fails logic_bench and
+startup_pulldown_missing fails startup (at ss_cold_low_r only, 108 ns in a design run). The
+coupling bench's chain margin is almost all the 0.69 fF between la_mid and rx_in. The short
+benches at the five corner crossings, dac and dac_loops among them, are recorded in the
+crossings document, from a run of `make crossings` on commit cda1f76, whose circuits are those
+of this run. Every row was met there; the thinnest figure is start-up at 99.1 ns at ff, 1.98 V,
+0 C, high resistors. The datasheet and the yield document
 hold the model's figures and the plots.
+
+## Open items
+
+signoff/pending lists every item that is not built yet. `make test` prints it after the
+sign-off runs.
+
+| item | state |
+|---|---|
+| cal_dac | not drawn: no layout script and no signoff/cal_dac.toml, so its benches simulate the schematic |
+| dac_alone_step | locked row of the drawn DAC alone; its bench comes with the drawn cal_dac |
+| cal_comp | not drawn (with clk_buf inside it): no layout script and no signoff/cal_comp.toml |
+| comp_decision | locked row of the drawn comparator alone; its bench comes with the drawn cal_comp |
+
+Every row of the specification and every project row is met. The nbias loop's gain margin
+reads 7.58 dB at ff_cold against the design budget of 10 dB, which is not a row (the row's
+6 dB is met). Start-up at the crossing ff, 1.98 V, 0 C, high resistors reads 99.1 ns against
+its 100 ns row, met with under 1% to spare. The design notes record the attempts at both.
 
 ## Layout
 
@@ -312,33 +329,33 @@ OPEN has every failure on the pending list and is not a sign-off.
 ## Run times
 
 Each ngspice run uses one thread. The times below are wall times of the runs in the CI run
-of commit 0948535, eight at a time on an 8-core machine, read from the times of each run's
-files. The whole `bash .ci/run` took 22 min 18 s, of which the spec check of `signoff run
-signoff/nahrix.toml` took 20 min 23 s, its five planted faults 73 s, pytest 28 s, and
+of commit 27843d5, eight at a time on an 8-core machine, read from the times of each run's
+files. The whole `bash .ci/run` took 21 min 41 s, of which the spec check of `signoff run
+signoff/nahrix.toml` took 19 min 12 s, its five planted faults 101 s, pytest 36 s, and
 signoff/rx_core.toml (DRC, LVS, extraction and the core bench) under half a minute.
 
 | bench | runs | mean | longest | budget on one core |
 |---|---|---|---|---|
-| receiver | 10 | 69.4 s | 80.4 s | 3.5 min |
-| receiver_1g25 | 10 | 119.8 s | 155.2 s | 3.5 min |
-| receiver_2g5 | 10 | 106.9 s | 146.1 s | 3.5 min |
-| calibration | 120 | 23.4 s | 30.3 s | 40 s |
-| model | 125 | 23.0 s | 52.8 s | 30 s |
-| flow | 1 | 78.0 s | 78.0 s | |
-| dac | 165 | 5.3 s | 10.4 s | 10 s |
-| startup | 5 | 6.4 s | 7.1 s | 10 s |
-| stability | 5 | 1.8 s | 2.3 s | 10 s |
-| ac | 5 | 1.6 s | 2.0 s | 10 s |
-| noise | 2 | 1.8 s | 2.4 s | 10 s |
-| dac_loops | 5 | 0.7 s | 0.8 s | 10 s |
-| coupling | 5 | 0.7 s | 0.8 s | 10 s |
-| logic | 1 | 0.5 s | 0.5 s | 10 s |
+| receiver | 10 | 74.2 s | 77.3 s | 3.5 min |
+| receiver_1g25 | 10 | 64.0 s | 68.9 s | 3.5 min |
+| receiver_2g5 | 10 | 64.4 s | 72.9 s | 3.5 min |
+| calibration | 120 | 28.9 s | 36.1 s | 40 s |
+| model | 125 | 20.1 s | 25.5 s | 30 s |
+| flow | 1 | 67.4 s | 67.4 s | |
+| dac | 205 | 4.4 s | 6.0 s | 10 s |
+| startup | 5 | 6.7 s | 7.2 s | 10 s |
+| stability | 5 | 2.5 s | 3.5 s | 10 s |
+| ac | 5 | 1.8 s | 2.5 s | 10 s |
+| noise | 2 | 1.9 s | 2.4 s | 10 s |
+| dac_loops | 5 | 0.9 s | 1.0 s | 10 s |
+| coupling | 5 | 0.8 s | 1.0 s | 10 s |
+| logic | 1 | 0.4 s | 0.4 s | 10 s |
 
-The dac bench runs 165 times: the nominal run at each corner and 40 samples at ss_cold,
+The dac bench runs 205 times: the nominal run at each corner, 40 samples at ss_cold,
 ss_cold_low_r, ss_hot and ff_cold, which the span rows over mismatch and dac_step_mismatch
-share. The budgets are for one run alone on one core. Eight at a time, the runs share the
-machine's memory bandwidth, and the rate benches ran beside the model bench's 120 samples. Six
-of the 125 model runs and one of the 165 dac runs took longer than their budgets there. Alone
+share, and 40 samples at ss_cold_low_r with the supply at 1.98 V for dac_step_high_supply. The
+budgets are for one run alone on one core. Eight at a time, the runs share the machine's
+memory bandwidth; in this run every run stayed within its budget. Alone
 on the machine with `-j 1` (`signoff sim signoff/nahrix.toml BENCH --corner ss_hot --samples
 0 -j 1`, on commit 7bfb9c5), the nominal model run at ss_hot took 15.6 s and receiver_1g25 at
 10 uA pp 42.2 s, signoff's netlisting included.
@@ -347,5 +364,5 @@ on the machine with `-j 1` (`signoff sim signoff/nahrix.toml BENCH --corner ss_h
 now makes 30 and 165, run in a clean clone under `taskset -c 0,1` so that signoff and ngspice
 had two cores, took 51 min 21 s, builds and pytest included, and ended in SIGNOFF PASS for both
 configurations.
-In the present CI run the wall times of the spec check's runs add up to 161 minutes, eight at
+In the present CI run the wall times of the spec check's runs add up to 151 minutes, eight at
 a time. The present design has not been run on two cores.

@@ -164,6 +164,33 @@ startup` on scratch copies:
 The rows (45 deg, 6 dB) hold with 1.6 dB to spare. The plan's 10 dB budget, already missed
 at 9.2 dB, is now missed by 2.4 dB, and the start-up row is the limit that it trades against.
 
+## Revision: readers that could pass without their input
+
+Each repair below has a pytest case that feeds the failing input (design review table, R30
+to R35). The eye case was also read with the old decoding, which gave 128 errors.
+
+- **Eye decoded with the wrong PRBS start.** The datasheet decoded every eye with the PRBS7
+  generator's default state, so a 2.5 Gb/s record sent from seed 0x35 read an opening of
+  -910 mV and 128 errors. Fix: the seed, UI and start come from the run's stimulus.txt, and the
+  rate table's UI is read from the sign-off runs' stimulus files rather than typed.
+- **Plot run that failed, accepted.** The datasheet took a `signoff sim` run that exited 1.
+  Fix: any other status than 0 stops it with the log named, and a reused run's log must record
+  exit status 0.
+- **Calibration code at the record's end.** The caption read the code at 2.5 us whether done
+  had risen or not. Fix: the code at done's rising edge, and a record without that edge fails.
+- **Every model row on the extracted core.** Fix: each row names the cells that the sign-off
+  report gives as extracted, among those that its bench held.
+- **Flow warnings passed.** A SPEF net that OpenROAD could not find printed a warning and left
+  slack from unloaded wires. Fix: the timing script prints the parasitic annotation report, and
+  the flow fails on an unannotated driver with a load and on any warning outside check_setup.
+- **Coupling to net pieces.** An extraction with resistance splits a net into NET__n pieces,
+  whose capacitors the coupling bench would not read. Fix: it refuses such a netlist.
+- **Smaller readers.** `make yield --reuse` named the current commit for older runs (now the
+  commit recorded beside the runs), the receiver's post script accepted done before the reset's
+  release (now a failure), and the crossings page said "on the schematic" of an extracted core
+  and was written from a changed tree (now it names each run's netlists and refuses such a
+  tree).
+
 ## Revision: calibration DAC over mismatch
 
 **Step spread over mismatch.** The landed DAC read a mean step of 0.593 uA and a largest step
