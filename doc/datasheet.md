@@ -72,31 +72,31 @@ The figures below are read from the last sign-off runs, listed here. A run's inp
 
 | run | folder | finished | verdict | inputs |
 |---|---|---|---|---|
-| nahrix | `build/signoff/nahrix` | 2026-12-25 18:31 UTC | SIGNOFF PASS | unchanged |
-| rx_core | `build/signoff/rx_core` | 2026-12-25 18:09 UTC | SIGNOFF PASS | unchanged |
+| nahrix | `build/signoff/nahrix` | 2026-12-25 23:24 UTC | SIGNOFF PASS | unchanged |
+| rx_core | `build/signoff/rx_core` | 2026-12-25 23:03 UTC | SIGNOFF PASS | unchanged |
 
-The tree was at commit 7bfb9c5 when this page was written. The worst figure is the one nearest to its limit, and the column "from" gives the netlists that the run simulated. The status is the sign-off report's verdict on the row. A row that lacks a value at one of its corners or samples is listed as incomplete, and a row that the runs hold no figure for as not run, with the reason from the pending list.
+The tree was at commit 27843d5 when this page was written. The worst figure is the one nearest to its limit, and the column "from" gives the netlists that the run simulated, with the cells that its report names as extracted. The status is the sign-off report's verdict on the row. A row that lacks a value at one of its corners or samples is listed as incomplete, and a row that the runs hold no figure for as not run, with the reason from the pending list.
 
 | row | limit | worst | where | from | status | run |
 |---|---|---|---|---|---|---|
 | receive_typ | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
 | ber | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
-| jitter | at most 0.2 | 0.0203 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| jitter | at most 0.2 | 0.0164 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
 | cal_time | at most 2000 | 1310.7 ns | ss_hot | schematic, rx_core extracted | met | nahrix |
-| power | at most 20 | 5.9126 mW | tt | schematic, rx_core extracted | met | nahrix |
+| power | at most 20 | 5.9348 mW | tt | schematic, rx_core extracted | met | nahrix |
 | ber_10u | at most 0 (stretch) | 0 bits | tt ipp=10u | schematic, rx_core extracted | not judged by the run, gates nothing | nahrix |
 | transimpedance | at least 64 | 68.479 dBohm | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| bandwidth | at least 450 | 700.06 MHz | ss_cold | schematic, rx_core extracted | met | nahrix |
-| noise | at most 200 | 79.035 nA | ss_hot | schematic, rx_core extracted | met | nahrix |
-| tia_stability | at least 45 | 69.548 deg | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| la_stability | at least 45 | 70.488 deg | tt | schematic, rx_core extracted | met | nahrix |
-| startup | at most 100 | 90.358 ns | ss_hot | schematic, rx_core extracted | met | nahrix |
-| dac_step | at most 0.75 | 0.50499 uA | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| dac_step_mismatch | at most 0.75 | 0.6478 uA | ff_cold sample 25 | schematic, rx_core extracted | met | nahrix |
+| bandwidth | at least 450 | 696.35 MHz | ss_cold | schematic, rx_core extracted | met | nahrix |
+| noise | at most 200 | 78.682 nA | ss_hot | schematic, rx_core extracted | met | nahrix |
+| tia_stability | at least 45 | 69.831 deg | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| la_stability | at least 45 | 70.67 deg | tt | schematic, rx_core extracted | met | nahrix |
+| startup | at most 100 | 92.093 ns | ss_cold | schematic, rx_core extracted | met | nahrix |
+| dac_step | at most 0.75 | 0.53887 uA | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| dac_step_mismatch | at most 0.75 | 0.63025 uA | ss_cold_low_r sample 9 | schematic, rx_core extracted | met | nahrix |
 | threshold_error | at least 0.975 | 1 | ss_cold err_max=1.5u, mean of 40 samples | schematic, rx_core extracted | met | nahrix |
-| threshold_error_ua | stretch, reported | -0.29197 to 0.33834 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
-| pre_cal_error | stretch, reported | -3.2989 to 10.123 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
-| model_agreement | at most 1 | 0 LSB | ss_cold sample 1 | model, from block runs on the extracted core | met | nahrix |
+| threshold_error_ua | stretch, reported | -0.33297 to 0.2802 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
+| pre_cal_error | stretch, reported | -2.0406 to 11.133 uA | 120 values | schematic, rx_core extracted | reported | nahrix |
+| model_agreement | at most 1 | 1 LSB | ss_hot sample 29 | model, from block runs with rx_core extracted | met | nahrix |
 | logic_bench | at most 0 | 0 | tt | logic in Icarus | met | nahrix |
 | logic_reset | at most 0 | 0 | tt | logic in Icarus | met | nahrix |
 | logic_setup_slack | at least 0 | 9.2952 ns | tt | routed logic, OpenROAD | met | nahrix |
@@ -104,46 +104,49 @@ The tree was at commit 7bfb9c5 when this page was written. The worst figure is t
 | logic_route | at most 0 | 0 | tt | routed logic, OpenROAD | met | nahrix |
 | startup_end_current | at most 1 | 0 % | tt | schematic, rx_core extracted | met | nahrix |
 | startup_end_voltage | at most 5 | 0 mV | tt | schematic, rx_core extracted | met | nahrix |
-| offset_sigma | at most 2.5 | 1.8721 uA | ss_cold_low_r err_max=1.5u, sigma of 40 samples | schematic, rx_core extracted | met | nahrix |
-| dac_range_low | at least 1 | 2.9996 code | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
-| dac_range_high | at most 62 | 58.508 code | ss_cold | schematic, rx_core extracted | met | nahrix |
-| fe_offset_sigma | at most 1.8 | 1.7056 uA | ss_cold_low_r, sigma of 40 samples | model, from block runs on the extracted core | met | nahrix |
-| dac_range_low_mismatch | at least 1 | 7.8883 code | ff_cold sample 35 | schematic, rx_core extracted | met | nahrix |
-| dac_range_high_mismatch | at most 62 | 54.245 code | ss_cold sample 9 | schematic, rx_core extracted | met | nahrix |
-| threshold_error_mean | -0.15 to 0.15 | 0.068739 uA | ss_cold err_max=1.5u, mean of 40 samples | schematic, rx_core extracted | met | nahrix |
+| offset_sigma | at most 2.5 | 1.8761 uA | ss_cold_low_r err_max=1.5u, sigma of 40 samples | schematic, rx_core extracted | met | nahrix |
+| dac_range_low | at least 1 | 2.4737 code | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| dac_range_high | at most 62 | 55.882 code | ss_cold | schematic, rx_core extracted | met | nahrix |
+| dac_supply | at most 2 | 0.16567 % | ss_hot | schematic, rx_core extracted | met | nahrix |
+| dac_ref_error | -2 to 2 | 0.15403 mV | ss_hot | schematic, rx_core extracted | met | nahrix |
+| dac_step_high_supply | at most 0.675 | 0.63168 uA | ss_cold_low_r vdd=1.98 sample 9 | schematic, rx_core extracted | met | nahrix |
+| fe_offset_sigma | at most 1.8 | 1.7057 uA | ss_cold_low_r, sigma of 40 samples | model, from block runs with rx_core extracted | met | nahrix |
+| dac_range_low_mismatch | at least 1 | 7.216 code | ss_cold_low_r sample 18 | schematic, rx_core extracted | met | nahrix |
+| dac_range_high_mismatch | at most 62 | 50.911 code | ss_cold sample 24 | schematic, rx_core extracted | met | nahrix |
+| threshold_error_mean | -0.15 to 0.15 | 0.071753 uA | ss_cold err_max=1.5u, mean of 40 samples | schematic, rx_core extracted | met | nahrix |
 | ber_1g25 | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
-| jitter_1g25 | at most 0.2 | 0.0372 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| jitter_1g25 | at most 0.2 | 0.0299 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
 | ber_1g25_10u | at most 0 | 0 bits | tt ipp=10u | schematic, rx_core extracted | met | nahrix |
-| jitter_1g25_10u | at most 0.2 | 0.0542 UI | ss_cold_low_r ipp=10u | schematic, rx_core extracted | met | nahrix |
+| jitter_1g25_10u | at most 0.2 | 0.0349 UI | ss_cold_low_r ipp=10u | schematic, rx_core extracted | met | nahrix |
 | ber_2g5 | at most 0 | 0 bits | tt | schematic, rx_core extracted | met | nahrix |
-| jitter_2g5 | at most 0.2 | 0.0985 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
+| jitter_2g5 | at most 0.2 | 0.0822 UI | ss_cold_low_r | schematic, rx_core extracted | met | nahrix |
 | ber_2g5_10u | at most 0 | 0 bits | tt ipp=10u | schematic, rx_core extracted | met | nahrix |
-| jitter_2g5_10u | at most 0.2 | 0.1101 UI | ss_cold_low_r ipp=10u | schematic, rx_core extracted | met | nahrix |
-| noise_875m | at most 200 | 104.15 nA | ss_hot | schematic, rx_core extracted | met | nahrix |
-| noise_1g75 | at most 200 | 137.76 nA | tt | schematic, rx_core extracted | met | nahrix |
-| residual_centring | at most 0.75 | 0.5263 LSB | ss_hot | model, from block runs on the extracted core | met | nahrix |
-| coupling_input | at most 0.2 | 0 fF | tt | own script on the extracted layout | met | nahrix |
-| coupling_tia_out | at most 0.3 | 0 fF | tt | own script on the extracted layout | met | nahrix |
-| chain_margin | at least 10 | 30.236 dB | tt | own script on the extracted layout | met | nahrix |
-| dac_ref_phase_margin | at least 45 | 55.709 deg | ff_cold | schematic | met | nahrix |
-| dac_ref_gain_margin | at least 6 | 12.823 dB | ff_cold | schematic | met | nahrix |
-| dac_bias_phase_margin | at least 45 | 63.571 deg | ff_cold | schematic | met | nahrix |
-| dac_bias_gain_margin | at least 6 | 9.1808 dB | ff_cold | schematic | met | nahrix |
-| core_bandwidth | at least 450 | 694.64 MHz | ss_cold | extracted layout | met | rx_core |
+| jitter_2g5_10u | at most 0.2 | 0.0823 UI | ss_hot ipp=10u | schematic, rx_core extracted | met | nahrix |
+| noise_875m | at most 200 | 106.75 nA | ss_hot | schematic, rx_core extracted | met | nahrix |
+| noise_1g75 | at most 200 | 143.02 nA | tt | schematic, rx_core extracted | met | nahrix |
+| residual_centring | at most 0.75 | 0.53861 LSB | tt | model, from block runs with rx_core extracted | met | nahrix |
+| coupling_input | at most 0.2 | 0 fF | tt | own script, rx_core extracted | met | nahrix |
+| coupling_tia_out | at most 0.3 | 0 fF | tt | own script, rx_core extracted | met | nahrix |
+| chain_margin | at least 10 | 30.345 dB | tt | own script, rx_core extracted | met | nahrix |
+| dac_ref_phase_margin | at least 45 | 59.271 deg | ff_cold | schematic | met | nahrix |
+| dac_ref_gain_margin | at least 6 | 13.045 dB | ff_cold | schematic | met | nahrix |
+| dac_bias_phase_margin | at least 45 | 58.349 deg | ff_cold | schematic | met | nahrix |
+| dac_bias_gain_margin | at least 6 | 7.5813 dB | ff_cold | schematic | met | nahrix |
+| core_bandwidth | at least 450 | 689.76 MHz | ss_cold | extracted layout | met | rx_core |
 
-Of the 51 rows, 48 met, 1 without a verdict, 2 reported.
+Of the 54 rows, 51 met, 1 without a verdict, 2 reported.
 
 ## Model
 
-Every figure in this section comes from the Python model of the calibration, not from a transistor run. The model ran 2000 mismatch draws with seed 20261225 (`make yield N=2000`), and its summary names its source as model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit 0948535. The summary was read from build/yield/summary.json, written 2026-12-25 18:42 UTC, on commit 7bfb9c5.
+Every figure in this section comes from the Python model of the calibration, not from a transistor run. The model ran 2000 mismatch draws with seed 20261225 (`make yield N=2000`), and its summary names its source as model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit 27843d5. The summary was read from build/yield/summary.json, written 2026-12-25 23:35 UTC, on commit 27843d5.
 
 The share within 1.5 uA is the fraction of draws whose threshold error after calibration lies within 1.5 uA of the mean photocurrent. The residual is that error in uA. The bit-error rates are the median and the worst that the model predicts over the draws.
 
 | corner | share within 1.5 uA | residual sigma (uA) | worst residual (uA) | BER at 20 uA pp, median | worst | BER at 10 uA pp, median | worst |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 1 | 0.113 | -0.242 | 1e-3741 | 1e-2808 | 1e-919 | 1e-694 |
-| ss_cold_low_r | 1 | 0.153 | -0.383 | 1e-3252 | 1e-2474 | 1e-794 | 1e-584 |
-| ss_hot | 1 | 0.117 | 0.283 | 1e-3129 | 1e-2519 | 1e-769 | 1e-606 |
+| ss_cold | 1 | 0.12 | -0.291 | 1e-3728 | 1e-2694 | 1e-913 | 1e-658 |
+| ss_cold_low_r | 1 | 0.164 | -0.441 | 1e-3204 | 1e-2492 | 1e-780 | 1e-593 |
+| ss_hot | 1 | 0.12 | 0.287 | 1e-3087 | 1e-2368 | 1e-758 | 1e-565 |
 
 ## Plots
 
@@ -151,23 +154,23 @@ Each plot comes from its own `signoff sim` run, made by the command that wrote t
 
 ![response](datasheet/response.png)
 
-Response from the photocurrent to rx_out at the five corners, with the trimmed code and the 200 fF photodiode. Run: `signoff sim` in build/datasheet (ac_tt, ac_ss_cold, ac_ss_cold_low_r, ac_ss_hot, ac_ff_cold), 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
+Response from the photocurrent to rx_out at the five corners, with the trimmed code and the 200 fF photodiode. Run: `signoff sim` in build/datasheet (ac_tt, ac_ss_cold, ac_ss_cold_low_r, ac_ss_hot, ac_ff_cold), 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
 
 ![eye_ss_cold](datasheet/eye_ss_cold.png)
 
-Eye of rx_out at ss_cold over the 254 scored PRBS7 bits of the noiseless transient, with the mean vref dashed. The opening at mid-eye is 1494 mV at 20 uA pp and 1280 mV at 10 uA pp. Run: `signoff sim` in build/datasheet (receiver_ss_cold_20u, receiver_ss_cold_10u), 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
+Eye of rx_out at ss_cold over the 254 scored PRBS7 bits of the noiseless transient, with the mean vref dashed. The opening at mid-eye is 1495 mV at 20 uA pp and 1280 mV at 10 uA pp, with 0 and 0 of the bits wrong. Run: `signoff sim` in build/datasheet (receiver_ss_cold_20u, receiver_ss_cold_10u), 2026-12-25 23:38 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
 
 ![calibration_tt](datasheet/calibration_tt.png)
 
-Calibration at tt with the light at its mean. The search ends on code 26 and done switches on the half step. Run: `signoff sim` in build/datasheet/receiver_tt_20u, 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
+Calibration at tt with the light at its mean. The search ends on code 27 when done rises at 1610.7 ns, and done switches on the half step. Run: `signoff sim` in build/datasheet/receiver_tt_20u, 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
 
 ![dac_tt](datasheet/dac_tt.png)
 
-DAC sink current at tt against code, with the half step off and on, and the DNL of each step against the mean step of 0.442 uA. The largest DNL is +0.005 LSB, from code 31 to 32. Run: `signoff sim` in build/datasheet/dac_tt, 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
+DAC sink current at tt against code, with the half step off and on, and the DNL of each step against the mean step of 0.441 uA. The largest DNL is +0.020 LSB, from code 31 to 32. Run: `signoff sim` in build/datasheet/dac_tt, 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
 
 ![startup_tt](datasheet/startup_tt.png)
 
-Start-up at tt with every self-biased node released from 0 V (solid) and from vdd (dashed). The DAC reference and sink currents are shown against their final values. Run: `signoff sim` in build/datasheet/startup_tt, 2026-12-25 18:50 UTC, commit 7bfb9c5, rx_core extracted and the other blocks from schematics.
+Start-up at tt with every self-biased node released from 0 V (solid) and from vdd (dashed). The DAC reference and sink currents are shown against their final values. Run: `signoff sim` in build/datasheet/startup_tt, 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
 
 ## Layout
 
