@@ -130,8 +130,8 @@ coupling bench's chain margin is almost all the 0.69 fF between la_mid and rx_in
 benches at the five corner crossings, dac and dac_loops among them, are recorded in the
 crossings document, from a run of `make crossings` on commit cda1f76, whose circuits are those
 of this run. Every row was met there; the thinnest figure is start-up at 99.1 ns at ff, 1.98 V,
-0 C, high resistors. The datasheet and the yield document
-hold the model's figures and the plots.
+0 C, high resistors. The datasheet and the yield document, both built from this run's
+results, hold the model's figures and the plots.
 
 ## Open items
 
@@ -159,7 +159,7 @@ middle, and Rf2 beneath. Each row ends in five dummy gates at each side, so that
 receiver gate lies at least 3.49 um from the end of its diffusion, because the extraction
 carries no SA or SB and the kit's stress model would otherwise move the outer thresholds
 unseen. The layout script prints that distance and fails below 3 um. rx_out leaves at the far
-end, away from rx_in and tia_out. In the CI run of commit 0948535 the coupling bench found
+end, away from rx_in and tia_out. In the CI run of commit 27843d5 the coupling bench found
 no capacitor from rx_out to rx_in, tia_fb or tia_out in the extraction.
 
 ![rx_core layout](doc/rx_core_layout.png)
