@@ -26,11 +26,8 @@ ir 0 pbias dc 0 ac 0
 vnb nd nd_drv dc 0 ac 0
 inb 0 nd dc 0 ac 0
 
-* start Newton near the running reference, as in the dac bench
-.nodeset v(pbias)={vdd-0.92} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
-.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-0.92}
-.nodeset v(xdac.xref.tail)=0.22 v(xdac.xref.nt)=0.62 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.25 v(xdac.xn)=0.42
-.nodeset v(nd)=0.77
+* start Newton near the running reference
+.include $ROOT/benches/dac_nodeset.inc
 
 .control
 set num_threads=1

@@ -21,10 +21,7 @@ vsense rx_in out 0
 xcore rx_in rx_in tia_out la_mid la_mid rx_out vref vdd 0 rx_core
 
 * start Newton near the running reference
-.nodeset v(pbias)={vdd-0.92} v(xdac.xref.va)=0.9 v(xdac.xref.vb)=0.9 v(xdac.xref.ve2)=0.85
-.nodeset v(xdac.xref.vbase)=0.154 v(xdac.xref.st)=0 v(xdac.xref.ld)={vdd-0.92}
-.nodeset v(xdac.xref.tail)=0.22 v(xdac.xref.nt)=0.62 v(xdac.nbias)=0.85 v(xdac.vcasc)=1.25 v(xdac.xn)=0.42
-.nodeset v(nd)=0.77
+.include $ROOT/benches/dac_nodeset.inc
 
 .control
 set num_threads=1
