@@ -8,7 +8,7 @@ from the review of the drawn core (R14 to R22) and four from a reading of the pl
 to it (R23 to R26, of which R26 concerns the drawn DAC and is not answered here). Nine
 more came from the review of the closed DAC and the tools (R27 to R35) and five from a
 reading of the plan's answer to it (R36 to R40, of which R40 concerns the drawn DAC and is
-not answered here).
+not answered here), and one from a reading of the documents (R41).
 Each finding comes with a concrete failing case, and the plan carries every fix. The last
 column names the test or run that covers the finding today and says plainly what is not
 run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.toml in
@@ -399,3 +399,8 @@ run yet. "CI" means `signoff run` on signoff/nahrix.toml and signoff/rx_core.tom
      - The loads are mirror units at one unit's current each, so ld sits 3 to 22 mV above pbias at
        every corner, crossing and supply end.
      - dac_ref_error, the larger of the two supply ends, at every corner in CI.
+   * - R41
+     - medium
+     - With the cathode on a bond-wired vdd, clock-edge ringing reaches rx_in and data is lost.
+     - The README and the datasheet name the ideal supply and the cathode's own bias.
+     - Documents only. No bench models a supply path.

@@ -157,8 +157,9 @@ def write_document(records, results, summary, summary_path, figures, tree, rates
         "# Nahrix receiver front end",
         "",
         f"Nahrix is the receive front end of a short-reach fiber link at {rates_text(rates)}, in SKY130. You connect a "
-        "photodiode from vdd to `rx_in`, and the receiver gives you data at logic swing on `rx_out` for your "
-        "own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting "
+        "photodiode's anode to `rx_in` and its cathode to a quiet bias at the supply voltage, not to the "
+        "receiver's vdd (see Operating conditions). The receiver gives you data at logic swing on `rx_out` for "
+        "your own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting "
         "amplifier of three inverter stages (plain, resistive feedback, plain) brings it to logic swing. An "
         "optical one drives `rx_out` high. The receiver fingers are nfet_01v8_lvt and pfet_01v8_lvt devices, "
         "and the calibration blocks use nfet_01v8 and pfet_01v8.",
@@ -201,7 +202,15 @@ def write_document(records, results, summary, summary_path, figures, tree, rates
             ["data swing", "20 uA pp (10 uA pp as a stretch goal)"],
         ]),
         "",
-        "Each data rate has its own receiver bench, with its own PRBS7 stimulus, and its own rows.",
+        "Every figure is taken with vdd and vss held by ideal sources at rx_top's pins and the photodiode's "
+        "cathode on its own source at the supply voltage. rx_top holds no decoupling. Connect the photodiode's "
+        "cathode to a quiet bias, not to the receiver's vdd. With the cathode on vdd and the supply through "
+        "bond-wire inductance, vdd rings at each clock edge, the photodiode's capacitance carries that ringing "
+        "into `rx_in`, and data is lost.",
+        "",
+        "Each data rate has its own receiver bench, with its own PRBS7 stimulus, and its own rows. The noise "
+        "row of each rate is the rms noise of `rx_out` integrated to 0.7 times the rate and referred to the "
+        "photocurrent by the 1 MHz transimpedance.",
         "",
         *rate_table(load_rows(CONFIGS["nahrix"]), rates),
         "",

@@ -10,7 +10,7 @@ that the decision threshold sits at the mean photocurrent. The search cancels th
 end's own offset and the mean photocurrent together.
 
 ```
-   vdd
+   quiet bias at the supply voltage, not vdd
     | photodiode, 200 fF
     v  (anode on rx_in)
   rx_in --> TIA --> LA1 --> LA2 --> LA3 --+--> rx_out --> sampler
@@ -48,8 +48,9 @@ release at 300 ns or after the data starts. The datasheet decodes its eye from t
 Calibration ends 1310.7 ns after reset release at every corner, because the search counts
 clock cycles. The 1.25 and 2.5 Gb/s patterns therefore start at 2 us rather than 2.5 us,
 and their runs end 8 UI after the last bit, which cuts their run time to 70 to 75% of the
-622.08 Mb/s run's. The noise bench integrates to 0.7 times each rate (450 MHz, 875 MHz and
-1.75 GHz).
+622.08 Mb/s run's. The noise bench integrates the noise of rx_out to 0.7 times each rate
+(450 MHz, 875 MHz and 1.75 GHz) and refers it to the photocurrent by the 1 MHz
+transimpedance.
 
 ## Results
 
@@ -62,7 +63,12 @@ figure at that corner; where a row runs the 40 mismatch samples, the cell is the
 40, and a sigma or a share is taken over the 40. rx_core is simulated from its extraction (capacitance only) in
 every bench, and the DAC, comparator and clock buffer from their schematics with estimated
 wire loads, as are the nets between blocks in rx_top. The column "source" says which, and
-marks the figures of the model and of the logic.
+marks the figures of the model and of the logic. Every figure is taken with vdd and vss held
+by ideal sources at rx_top's pins and the photodiode's cathode on its own source at the
+supply voltage. rx_top holds no decoupling. Connect the photodiode's cathode to a quiet bias,
+not to the receiver's vdd. With the cathode on vdd and the supply through bond-wire
+inductance, vdd rings at each clock edge, the photodiode's capacitance carries that ringing
+into rx_in, and data is lost.
 
 | row | limit | tt | ss_cold | ss_cold_low_r | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
