@@ -4,7 +4,7 @@
 
 These figures come from the model, not from transistors. `make yield N=2000` ran the model bench on 40 mismatch samples at each slow corner, fitted a normal distribution to each block figure, drew 2000 parameter sets a corner with seed 20261225, and ran the model's calibration on each set at the mean photocurrent of 15 uA. The comparator's noise is drawn at each decision. Every sink copies one reference, so a drawn DAC is built from a drawn LSB and a drawn ratio of each bit weight to its share of that LSB, and the threshold at the reset code from the front end's own threshold plus the drawn DAC's current at code 32. A drawn DAC keeps the spread of the bit weights but not the measured transfer's small departures from superposition. The fitted figures are drawn independently of each other.
 
-Block runs: model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit 27843d5.
+Block runs: model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit b3a2891.
 
 | corner | threshold yield within 1.5 uA | residual mean | residual sigma | worst residual | median BER at 20 uA pp | worst BER at 20 uA pp | median BER at 10 uA pp | worst BER at 10 uA pp |
 |---|---|---|---|---|---|---|---|---|
