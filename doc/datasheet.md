@@ -2,7 +2,7 @@
 
 # Nahrix receiver front end
 
-Nahrix is the receive front end of a short-reach fiber link at 622.08 Mb/s, 1.25 Gb/s or 2.5 Gb/s, in SKY130. You connect a photodiode from vdd to `rx_in`, and the receiver gives you data at logic swing on `rx_out` for your own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting amplifier of three inverter stages (plain, resistive feedback, plain) brings it to logic swing. An optical one drives `rx_out` high. The receiver fingers are nfet_01v8_lvt and pfet_01v8_lvt devices, and the calibration blocks use nfet_01v8 and pfet_01v8.
+Nahrix is the receive front end of a short-reach fiber link at 622.08 Mb/s, 1.25 Gb/s or 2.5 Gb/s, in SKY130. You connect a photodiode's anode to `rx_in` and its cathode to a quiet bias at the supply voltage, not to the receiver's vdd (see Operating conditions). The receiver gives you data at logic swing on `rx_out` for your own sampler. A resistive-feedback inverter TIA turns the photocurrent into a voltage, and a limiting amplifier of three inverter stages (plain, resistive feedback, plain) brings it to logic swing. An optical one drives `rx_out` high. The receiver fingers are nfet_01v8_lvt and pfet_01v8_lvt devices, and the calibration blocks use nfet_01v8 and pfet_01v8.
 
 The decision threshold is the crossover voltage `vref` of a replica inverter. A 6-bit current DAC at the TIA input sinks part of the photocurrent, and its code is set once after reset by a successive-approximation search in the calibration logic cal_sar. Because that search runs with the light at its mean, it cancels the mean photocurrent and the front end's own offset together.
 
@@ -48,7 +48,9 @@ cal_sar is the calibration logic, in SystemVerilog.
 | mean photocurrent | 15 uA |
 | data swing | 20 uA pp (10 uA pp as a stretch goal) |
 
-Each data rate has its own receiver bench, with its own PRBS7 stimulus, and its own rows.
+Every figure is taken with vdd and vss held by ideal sources at rx_top's pins and the photodiode's cathode on its own source at the supply voltage. rx_top holds no decoupling. Connect the photodiode's cathode to a quiet bias, not to the receiver's vdd. With the cathode on vdd and the supply through bond-wire inductance, vdd rings at each clock edge, the photodiode's capacitance carries that ringing into `rx_in`, and data is lost.
+
+Each data rate has its own receiver bench, with its own PRBS7 stimulus, and its own rows. The noise row of each rate is the rms noise of `rx_out` integrated to 0.7 times the rate and referred to the photocurrent by the 1 MHz transimpedance.
 
 | data rate | UI | bench | rows | noise row |
 |---|---|---|---|---|
@@ -72,10 +74,10 @@ The figures below are read from the last sign-off runs, listed here. A run's inp
 
 | run | folder | finished | verdict | inputs |
 |---|---|---|---|---|
-| nahrix | `build/signoff/nahrix` | 2026-12-25 23:24 UTC | SIGNOFF PASS | unchanged |
-| rx_core | `build/signoff/rx_core` | 2026-12-25 23:03 UTC | SIGNOFF PASS | unchanged |
+| nahrix | `build/signoff/nahrix` | 2026-12-26 07:32 UTC | SIGNOFF PASS | unchanged |
+| rx_core | `build/signoff/rx_core` | 2026-12-26 06:58 UTC | SIGNOFF PASS | unchanged |
 
-The tree was at commit 27843d5 when this page was written. The worst figure is the one nearest to its limit, and the column "from" gives the netlists that the run simulated, with the cells that its report names as extracted. The status is the sign-off report's verdict on the row. A row that lacks a value at one of its corners or samples is listed as incomplete, and a row that the runs hold no figure for as not run, with the reason from the pending list.
+The tree was at commit 0797160 when this page was written. The worst figure is the one nearest to its limit, and the column "from" gives the netlists that the run simulated, with the cells that its report names as extracted. The status is the sign-off report's verdict on the row. A row that lacks a value at one of its corners or samples is listed as incomplete, and a row that the runs hold no figure for as not run, with the reason from the pending list.
 
 | row | limit | worst | where | from | status | run |
 |---|---|---|---|---|---|---|
@@ -138,7 +140,7 @@ Of the 54 rows, 51 met, 1 without a verdict, 2 reported.
 
 ## Model
 
-Every figure in this section comes from the Python model of the calibration, not from a transistor run. The model ran 2000 mismatch draws with seed 20261225 (`make yield N=2000`), and its summary names its source as model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit 27843d5. The summary was read from build/yield/summary.json, written 2026-12-25 23:35 UTC, on commit 27843d5.
+Every figure in this section comes from the Python model of the calibration, not from a transistor run. The model ran 2000 mismatch draws with seed 20261225 (`make yield N=2000`), and its summary names its source as model bench, 40 samples at ss_cold, ss_cold_low_r, ss_hot, commit b3a2891. The summary was read from build/yield/summary.json, written 2026-12-26 07:43 UTC, on commit 0797160.
 
 The share within 1.5 uA is the fraction of draws whose threshold error after calibration lies within 1.5 uA of the mean photocurrent. The residual is that error in uA. The bit-error rates are the median and the worst that the model predicts over the draws.
 
@@ -154,23 +156,23 @@ Each plot comes from its own `signoff sim` run, made by the command that wrote t
 
 ![response](datasheet/response.png)
 
-Response from the photocurrent to rx_out at the five corners, with the trimmed code and the 200 fF photodiode. Run: `signoff sim` in build/datasheet (ac_tt, ac_ss_cold, ac_ss_cold_low_r, ac_ss_hot, ac_ff_cold), 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
+Response from the photocurrent to rx_out at the five corners, with the trimmed code and the 200 fF photodiode. Run: `signoff sim` in build/datasheet (ac_tt, ac_ss_cold, ac_ss_cold_low_r, ac_ss_hot, ac_ff_cold), 2026-12-26 07:49 UTC, commit 0797160, rx_core extracted and the other blocks from schematics.
 
 ![eye_ss_cold](datasheet/eye_ss_cold.png)
 
-Eye of rx_out at ss_cold over the 254 scored PRBS7 bits of the noiseless transient, with the mean vref dashed. The opening at mid-eye is 1495 mV at 20 uA pp and 1280 mV at 10 uA pp, with 0 and 0 of the bits wrong. Run: `signoff sim` in build/datasheet (receiver_ss_cold_20u, receiver_ss_cold_10u), 2026-12-25 23:38 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
+Eye of rx_out at ss_cold over the 254 scored PRBS7 bits of the noiseless transient, with the mean vref dashed. The opening at mid-eye is 1495 mV at 20 uA pp and 1280 mV at 10 uA pp, with 0 and 0 of the bits wrong. Run: `signoff sim` in build/datasheet (receiver_ss_cold_20u, receiver_ss_cold_10u), 2026-12-26 07:50 UTC, commit 0797160, rx_core extracted and the other blocks from schematics.
 
 ![calibration_tt](datasheet/calibration_tt.png)
 
-Calibration at tt with the light at its mean. The search ends on code 27 when done rises at 1610.7 ns, and done switches on the half step. Run: `signoff sim` in build/datasheet/receiver_tt_20u, 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
+Calibration at tt with the light at its mean. The search ends on code 27 when done rises at 1610.7 ns, and done switches on the half step. Run: `signoff sim` in build/datasheet/receiver_tt_20u, 2026-12-26 07:48 UTC, commit 0797160, rx_core extracted and the other blocks from schematics.
 
 ![dac_tt](datasheet/dac_tt.png)
 
-DAC sink current at tt against code, with the half step off and on, and the DNL of each step against the mean step of 0.441 uA. The largest DNL is +0.020 LSB, from code 31 to 32. Run: `signoff sim` in build/datasheet/dac_tt, 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
+DAC sink current at tt against code, with the half step off and on, and the DNL of each step against the mean step of 0.441 uA. The largest DNL is +0.020 LSB, from code 31 to 32. Run: `signoff sim` in build/datasheet/dac_tt, 2026-12-26 07:48 UTC, commit 0797160, rx_core extracted and the other blocks from schematics.
 
 ![startup_tt](datasheet/startup_tt.png)
 
-Start-up at tt with every self-biased node released from 0 V (solid) and from vdd (dashed). The DAC reference and sink currents are shown against their final values. Run: `signoff sim` in build/datasheet/startup_tt, 2026-12-25 23:37 UTC, commit 27843d5, rx_core extracted and the other blocks from schematics.
+Start-up at tt with every self-biased node released from 0 V (solid) and from vdd (dashed). The DAC reference and sink currents are shown against their final values. Run: `signoff sim` in build/datasheet/startup_tt, 2026-12-26 07:48 UTC, commit 0797160, rx_core extracted and the other blocks from schematics.
 
 ## Layout
 
