@@ -136,8 +136,9 @@ coupling bench's chain margin is almost all the 0.69 fF between la_mid and rx_in
 benches at the five corner crossings, dac and dac_loops among them, are recorded in the
 crossings document, from a run of `make crossings` on commit cda1f76, whose circuits are those
 of this run. Every row was met there; the thinnest figure is start-up at 99.1 ns at ff, 1.98 V,
-0 C, high resistors. The datasheet and the yield document, both built from this run's
-results, hold the model's figures and the plots.
+0 C, high resistors. The datasheet and the yield document hold the model's figures and the
+plots. They were built from the clean-clone CI run of commit b3a2891 (2026-12-26), which
+changed only documents, and their figures read the same as from this run.
 
 ## Open items
 
